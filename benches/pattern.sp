@@ -1,0 +1,15 @@
+rioneuron 100-cycle input pattern, whole neuron started from rst_n
+.include spice/neuron.spice
+.include tests/cases/pattern_100.sp
+.param vth_level=0.856
+.include benches/neuron_fixture.spice
+
+.control
+set num_threads=1
+save v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)
+tran 0.5n 23.4u
+set wr_singlescale
+set wr_vecnames
+wrdata pattern_wave.txt v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)
+.endc
+.end

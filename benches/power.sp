@@ -1,0 +1,16 @@
+rioneuron supply power at 5 MHz, ten cycles of the input pattern after calibration
+.include spice/neuron.spice
+.include tests/cases/pattern_100.sp
+.param vth_level=0.856
+.include benches/neuron_fixture.spice
+
+.control
+set num_threads=1
+save i(vsupply) v(vdd_src) v(ready)
+tran 0.5n 4.95u
+meas tran ready_level find v(ready) at=3.0u
+meas tran supply_current avg i(vsupply) from=2.9005u to=4.9005u
+let power_mw = -supply_current * v(vdd_src)[0] * 1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurement, stimulus and bench code of the rioneuron IP."""

@@ -1,0 +1,181 @@
+"""Threshold error after the start-up trim, one mismatch sample a run.
+
+signoff runs this once per corner and sample with $SIGNOFF_HEADER (models,
+corner, seed) and $SIGNOFF_NETLIST (the listed cells). The neuron starts from
+rst_n, calibrates, and then integrates exactly theta in every cycle while
+ngspice bisects vth between stops: a fire raises the lower bound, a no-fire
+lowers the upper bound. A no-fire leaves the membrane unreset, so the next
+decision fires on twice theta and is dropped, and only decisions whose packet
+was integrated straight after a reset are scored.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from rioneuron import timing
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "rioneuron.toml"
+WEIGHTS = [15, 13, 11, 9, 7, 5, 3, 1]          # every bit, sum = theta
+SPAN_LSB = 4.0                                  # vth searched over theta +/- 4 LSB
+DECISIONS = 6                                   # 8 LSB / 2**6 = 1/8 LSB
+READ_DELAY = 30e-9                              # decision read after the clk edge
+
+
+def cell_files():
+    with open(CONFIG, "rb") as handle:
+        library = tomllib.load(handle)["library"]
+    pattern = library["schematic"]
+    return {(ROOT / pattern.format(cell=cell)).resolve() for cell in library["cells"]}
+
+
+def flatten(path, skip, seen=None):
+    """Inline .include lines, dropping the cells that the netlist supplies."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        target = (Path(path).parent / match.group(1)).resolve()
+        if target in skip or target in seen:
+            continue
+        seen.add(target)
+        lines.extend(flatten(target, skip, seen))
+    return lines
+
+
+def sources(vdd):
+    first = timing.ready_edge()
+    start = timing.edge(first) + timing.INPUT_DELAY
+    edge = timing.EDGE
+    lines = [
+        f"vclk clk_src 0 pulse(0 {vdd} {timing.FIRST_EDGE:.4g} {edge:.4g} {edge:.4g} "
+        f"{timing.PERIOD / 2 - edge:.4g} {timing.PERIOD:.4g})",
+        "rclk clk_src clk 200",
+        f"vrst rst_src 0 pwl(0 {vdd} {timing.RST_FALL:.4g} {vdd} {timing.RST_FALL + edge:.4g} 0 "
+        f"{timing.RST_RELEASE:.4g} 0 {timing.RST_RELEASE + edge:.4g} {vdd})",
+        "rrst rst_src rst_n 1k",
+        f"vsupply vdd_src 0 {vdd}",
+        "rsupply vdd_src vdd 0.5",
+        "cdecouple vdd 0 1n",
+        f"vreset_src vreset_src 0 {timing.VRESET}",
+        "rreset vreset_src vreset 100",
+        "creset vreset 0 50p",
+        f"vthsrc vth_src 0 dc {timing.vth():.6f}",
+        "rth vth_src vth 1k",
+        "cth vth 0 10p",
+        "ibias vdd ibias 10u",
+        "rbias vdd ibias 5meg",
+    ]
+    for i, weight in enumerate(WEIGHTS):
+        lines.append(f"vspike{i} spike{i}_src 0 pwl(0 0 {start:.6g} 0 {start + 0.5e-9:.6g} {vdd})")
+        lines.append(f"rspike{i} spike{i}_src spike{i} 500")
+        for b in range(4):
+            level = vdd if (weight >> b) & 1 else 0
+            lines.append(f"vw{i}_{b} w{i}_{b}_src 0 {level}")
+            lines.append(f"rw{i}_{b} w{i}_{b}_src w{i}_{b} 1k")
+        lines.append(f"vs{i} s{i}_src 0 0")
+        lines.append(f"rs{i} s{i}_src s{i} 1k")
+    pins = " ".join(f"spike{i}" for i in range(7, -1, -1))
+    pins += " " + " ".join(f"w{i}_3 w{i}_2 w{i}_1 w{i}_0 s{i}" for i in range(7, -1, -1))
+    lines.append(f"xn vdd 0 clk rst_n ibias vreset vth {pins} fire ready vmem neuron")
+    lines += ["cfire fire 0 10f", "cready ready 0 10f", "cprobe vmem 0 50f"]
+    return lines
+
+
+def control(vdd):
+    first = timing.ready_edge()
+    theta = timing.THETA
+    lsb = timing.LSB
+    read = [timing.edge(first + 1 + j) + READ_DELAY for j in range(2 * DECISIONS + 2)]
+    stop_time = read[-1] + timing.PERIOD
+    trim_nodes = " ".join(f"v(xn.trim{b})" for b in range(5, -1, -1))
+    code_lines = "\n".join(
+        f"if v(xn.trim{b})[length(time)-1] > {vdd / 2}\n  let code = code + {2 ** b}\nend" for b in range(6))
+    return f"""
+.control
+set num_threads=1
+save v(xn.spike_latch) {trim_nodes} v(vmem)
+let lo = {timing.VRESET + (theta - SPAN_LSB) * lsb:.6f}
+let hi = {timing.VRESET + (theta + SPAN_LSB) * lsb:.6f}
+let now = {timing.vth():.6f}
+let scored = 0
+let drop = 0
+let cycles = {first + 1}
+let fires = 0
+let tread = {read[0]:.6g}
+stop when time = $&tread
+tran 0.5n {stop_time:.6g}
+let code = 0
+{code_lines}
+while scored < {DECISIONS}
+  let q = v(xn.spike_latch)[length(time)-1]
+  if drop > 0
+    let drop = 0
+  else
+    if q > {vdd / 2}
+      let lo = now
+      let fires = fires + 1
+    else
+      let hi = now
+      let drop = 1
+    end
+    let scored = scored + 1
+    let now = (lo + hi) / 2
+    alter vthsrc dc = $&now
+  end
+  let cycles = cycles + 1
+  let tread = tread + {timing.PERIOD:.6g}
+  if scored < {DECISIONS}
+    stop when time = $&tread
+    resume
+  end
+end
+let error = (now - {timing.VRESET}) / {lsb} - {theta}
+let offset = (32 - code) * 2
+echo "threshold_error_lsb = $&error"
+echo "offset_mv = $&offset"
+echo "code = $&code"
+echo "cycles = $&cycles"
+echo "fires_scored = $&fires"
+.endc
+.end
+"""
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and folder and vdd):
+        sys.exit("trim_bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    vdd = float(vdd)
+
+    body = flatten(ROOT / "spice" / "neuron.spice", cell_files())
+    body = [line.replace("$ROOT", str(ROOT)) for line in body]
+    deck = ["* trim bench, one mismatch sample", f".include {header}", f".include {netlist}"]
+    deck += body + sources(vdd)
+    deck.append(control(vdd))
+    path = Path(folder) / "trim.sp"
+    path.write_text("\n".join(deck))
+
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / "trim.log").write_text(result.stdout + result.stderr)
+    figures = re.findall(r"^(threshold_error_lsb|offset_mv|code|cycles|fires_scored) = (\S+)$",
+                         result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(figures) != 5 or re.search(r"^Error", result.stdout, re.MULTILINE):
+        sys.stdout.write(result.stdout[-3000:])
+        sys.exit(f"trim_bench: ngspice failed (exit {result.returncode}); see trim.log")
+    for name, value in figures:
+        print(f"{name} = {float(value):.4g}")
+
+
+if __name__ == "__main__":
+    main()
