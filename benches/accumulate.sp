@@ -1,7 +1,9 @@
 rioneuron accumulation: 16 mixed-sign cycles, a fire from 1.33 V, then idle cycles
 .include spice/neuron.spice
 .include tests/cases/accumulate_16.sp
-.param vth_level=1.312
+* vth sits above the 16-cycle sum, then drops to 0.856 V before the compare of
+* the 1.33 V membrane, so that decision is made where the comparator is fast
+vth_src vth_src 0 pwl(0 1.1 6.15u 1.1 6.151u 0.856)
 .include benches/neuron_fixture.spice
 
 .control

@@ -1,4 +1,5 @@
-* whole-neuron fixture: supply, references, bias current, the neuron and its loads
+* whole-neuron fixture: supply, vreset, bias current, the neuron and its loads
+* The deck drives vth_src.
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -6,7 +7,6 @@ cdecouple vdd 0 1n
 vreset_src vreset_src 0 0.6
 rreset vreset_src vreset 100
 creset vreset 0 50p
-vth_src vth_src 0 {vth_level}
 rth vth_src vth 1k
 cth vth 0 10p
 ibias vdd ibias 10u

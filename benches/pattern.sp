@@ -1,7 +1,7 @@
 rioneuron 100-cycle input pattern, whole neuron started from rst_n
 .include spice/neuron.spice
 .include tests/cases/pattern_100.sp
-.param vth_level=0.856
+vth_src vth_src 0 0.856
 .include benches/neuron_fixture.spice
 
 .control

@@ -1,7 +1,7 @@
 rioneuron supply power at 5 MHz, ten cycles of the input pattern after calibration
 .include spice/neuron.spice
 .include tests/cases/pattern_100.sp
-.param vth_level=0.856
+vth_src vth_src 0 0.856
 .include benches/neuron_fixture.spice
 
 .control

@@ -123,7 +123,7 @@ def make_pattern(seed, cycles=100, theta=timing.THETA, long_run=LONG_RUN):
     raise PatternError("no pattern found for this seed")
 
 
-ACCUMULATE_THETA = 178      # vth = 1.312 V, so the kick to 1.33 V fires
+ACCUMULATE_THETA = 125      # vth = 1.1 V, above the 16-cycle sum of 112 LSB
 
 
 def accumulate_pattern(cycles=16, idle=17):

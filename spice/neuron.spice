@@ -41,6 +41,10 @@ xsyn6 vdd vss x vreset spike6 w6_3 w6_2 w6_1 w6_0 s6 mask phi1 phi2 synapse
 xsyn7 vdd vss x vreset spike7 w7_3 w7_2 w7_1 w7_0 s7 mask phi1 phi2 synapse
 
 * reference mux: vreset during calibration, vth in operation
+* The StrongARM kicks its inputs as the tail node rises. vmem is held by the
+* integrator, so ref gets 1 pF to match, or the kick on the lighter side
+* reads as an offset of tens of millivolts.
+XCref ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMrn1 ref cal vreset vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp1 ref calb vreset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn2 ref calb vth vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was designed, with its cause
+and the fix. Figures are from the schematic with estimated wire loads, run by
+``signoff sim signoff/rioneuron.toml BENCH --corner CORNER`` or by a scratch
+deck at the block level where the note says so.
+
+Integrator amplifier
+--------------------
+
+Tail out of saturation at ss_cold
+   With the inputs at 0.6 V the first PMOS pair (longer channel) left the tail
+   52 mV below saturation at 1.71 V and 0 C. The kit's pfet threshold rises
+   from about 0.65 V at 0.15 um to about 1.0 V at 0.5 um, so the pair's common
+   source sat too high. The pair is now short and wide (100/0.25 um, weak
+   inversion), and the tail has 63 mV to spare at ss_cold.
+
+Mirror ratios off by 15 percent
+   The pair split 5.7 and 19.3 uA because the pfet threshold shifts with width
+   below about 8 um, and a 4 um reference was copied into 28 to 80 um devices.
+   Every mirror device is now at least 10 um wide and the Ahuja return was
+   trimmed to 38.5 um against its sink.
+
+Offset of -7 to -14 mV
+   A strongly inverted NMOS mirror load left the two pair drains at different
+   voltages. The load is now 6/2 um, which puts both drains together, and the
+   systematic offset is -1.1 to -2.1 mV over the corners.
+
+Noise of 1.5 mV at vmem
+   The diode that regenerated vbn was mirrored seven times into the Ahuja sink,
+   so its noise dominated. Ic was cut from 70 to 40 uA, the sink moved to
+   strong inversion with a 1:1 diode, and vbc got a 1 pF filter capacitor.
+
+Settling from 48 to 124 ns with filtered bias lines
+   Filter capacitors on vbp and vbn let the large output PMOS couple the output
+   swing into vbp, and the Ahuja return and sink then recovered at different
+   rates. Only the vbc capacitor was kept.
+
+Reset phase margin of 57.7 degrees
+   The reset loop (unity feedback, 2.4 pF behind the switch) had the smallest
+   margin. The N-to-vmem switch went to 3 um (dummy 1.5 um), Cc from 0.59 to
+   0.66 pF and the output NMOS to 100 um, which gives 62.8 to 65.4 degrees.
+
+Integrator
+----------
+
+Drift of 0.075 mV a cycle from the X switches
+   The X-to-vreset switch leaves its channel charge on X at the end of phase 1,
+   and X hands it to S in phase 2. The X-to-S switch does the opposite, so the
+   two nearly cancel, but the residue drifts the membrane every cycle until the
+   next reset (about 0.5 mV a cycle for each um of difference, scratch deck at
+   tt). The X-to-vreset switch is 3.85 um against 4 um, which leaves 0.015 to
+   0.039 mV a cycle over the corners. The cancellation depends on matching of
+   the two switches, which the mismatch runs of the trim bench will show.
+
+Synapse and trim DAC
+--------------------
+
+Trim step before the reset switches opened
+   The trim DAC's plates moved 0.40 ns after rst fell at ff_hot, before the
+   integrator's reset switches were open. The delay inverter's PMOS is now
+   0.42/4 um, which gives 1.36 ns at ff_hot and 2.64 ns at ss_cold.
+
+Quarter unit for the half step
+   A single Cu/4 square is below the kit's 1 um minimum MIM width and 9
+   percent off at the capacitor corners, because the kit adds 0.15 um to each
+   side. The half step is the difference of a 1.425 um square that steps down
+   and a 1 um square that steps up, within 2.1 percent of Cu/4 by the kit's
+   formula.
+
+Half-step square moving on a change of cal
+   The first half-step pair rested at different levels for cal = 0 and 1, so a
+   change of cal outside reset would have moved a plate. Both squares now rest
+   at the same level whatever cal is.
+
+Benches
+-------
+
+Loop bench railed in integrate and hold
+   N and S have no DC path in those phases, so gmin pulled N to 0.05 V. The
+   bench now holds their charge with 1 Gohm resistors (a corner near 200 Hz,
+   below the sweep), noiseless in the noise bench.
+
+Settling read from the wrong start level
+   phi2e closes just before phi2, so vmem has already moved at the phi2 edge.
+   The settle post script reads the start level 2 ns earlier.
+
+Packet charge from integrated source currents
+   Integrating a source current with ``meas integ`` gave 1 to 2 percent errors
+   on small packets, because of first-order steps at breakpoints. The block
+   checks read charge from a current-controlled source into a capacitor
+   instead, over windows that end when phi2e opens.
