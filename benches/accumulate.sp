@@ -6,6 +6,9 @@ rioneuron accumulation: 16 mixed-sign cycles, a fire from 1.33 V, then idle cycl
 vth_src vth_src 0 pwl(0 1.1 6.15u 1.1 6.151u 0.856)
 .include benches/neuron_fixture.spice
 
+* KLU for speed; the noise bench keeps the default solver, which .noise needs
+.option klu
+
 .control
 set num_threads=1
 save v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)

@@ -4,6 +4,9 @@ rioneuron 100-cycle input pattern, whole neuron started from rst_n
 vth_src vth_src 0 0.856
 .include benches/neuron_fixture.spice
 
+* KLU for speed; the noise bench keeps the default solver, which .noise needs
+.option klu
+
 .control
 set num_threads=1
 save v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)

@@ -4,6 +4,9 @@ rioneuron supply power at 5 MHz, ten cycles of the input pattern after calibrati
 vth_src vth_src 0 0.856
 .include benches/neuron_fixture.spice
 
+* KLU for speed; the noise bench keeps the default solver, which .noise needs
+.option klu
+
 .control
 set num_threads=1
 save i(vsupply) v(vdd_src) v(ready)

@@ -32,6 +32,9 @@ Xtrim s 0 trim_load
 ccomparator vmem 0 20f
 cprobe vmem 0 10f
 
+* KLU for speed; the noise bench keeps the default solver, which .noise needs
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

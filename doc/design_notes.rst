@@ -54,6 +54,22 @@ Drift of 0.075 mV a cycle from the X switches
    0.039 mV a cycle over the corners. The cancellation depends on matching of
    the two switches, which the mismatch runs of the trim bench will show.
 
+Drift of 1.0 mV a cycle from the charge left on Caz
+   In the whole neuron at tt, S sat 1.2 mV above vreset after each reset, and
+   X, which samples vreset in phase 1, carried 0.8 of that onto the membrane
+   every cycle (+1.0 mV a cycle with idle inputs). The 95-cycle fire-free run
+   of the pattern then fired 52 cycles early. The cause is the charge that the
+   N-to-vmem switch leaves on N when it opens while S is still held, which
+   Caz stores as an offset of S. Its half-width dummy (1.5 um) did not cancel
+   it, and making the X switches 1 um wide left the drift at +1.08 mV. The
+   dummy was widened to 2.1 um, which nulls the drift at tt (+0.016 mV a
+   cycle, idle inputs after calibration) but gives -0.27 mV at ss_cold and
+   -0.21 mV at ff_hot, and the drift moved by up to 0.15 mV between dummy
+   widths 2.0 and 2.25 um. A tuned dummy is not a corner-proof fix, so the
+   corners stay open. The next step is a reset whose stored error does not
+   depend on how a switch's charge divides, for example releasing N through
+   a switch whose two sides see equal impedance.
+
 Synapse and trim DAC
 --------------------
 
@@ -74,8 +90,49 @@ Half-step square moving on a change of cal
    change of cal outside reset would have moved a plate. Both squares now rest
    at the same level whatever cal is.
 
+Comparator and phase generator
+------------------------------
+
+Trip point 30 mV off in the whole neuron
+   The reference reached the comparator through the transmission-gate mux
+   with only its wiring on the comparator side, while vmem is held by the
+   integrator. The StrongARM's kickback moved ref by 20 mV at the strobe, and
+   the comparator missed a membrane 31 mV above vth. A 1 pF MIM capacitor on
+   ref, close to the load that vmem presents, brought the trip offset at
+   0.6 V to about -1 mV (scratch deck with the integrator at tt).
+
+Input pair that barely conducted
+   With L = 0.5 um for matching, the pfet threshold is 0.9 to 1.0 V at
+   ss_cold, which leaves almost no gate drive above a 0.86 V input. The pair
+   is 16/0.15 um.
+
+Trip shift between 0.6 and 0.86 V
+   The mismatch of the cross-coupled PMOS pair is divided by a gain that falls
+   at low input levels and at ff_hot, and a 6 um pair had a shift sigma of 2.9
+   mV. With a 16 um input pair and 6 um cross-coupled devices the shift sigma
+   is 0.2 to 0.5 mV (20 seeds a corner, scratch runs).
+
+Slow decision at ss_cold
+   Wider devices pushed the decision towards 5 ns at ss_cold. Removing the
+   reset switches on the intermediate nodes saved a charging phase, and the
+   decision takes 3.96 ns.
+
+Phase gaps too short
+   The first cut had strobe only 0.36 ns after phi2e and a 0.16 ns gap
+   between phi2 and phi1 at tt. Long devices in the phase-1 NAND and phase-2
+   NOR slow the start of each phase but not its end, which gives gaps of 0.56
+   ns or more at ff_hot.
+
 Benches
 -------
+
+Accumulation bench threshold
+   The 16 cycles of +7 LSB reach 112 LSB, so vth must sit above 1.06 V while
+   they run. At 1.31 V, where the first version of the bench put it, the
+   PMOS-input comparator has almost no gate drive at ss_cold. The bench holds
+   vth at 1.1 V while the membrane sums and drops it to 0.856 V before the
+   compare of the 1.33 V membrane. The ideal fires are the same for either
+   level, because the membrane is reset after that fire.
 
 Loop bench railed in integrate and hold
    N and S have no DC path in those phases, so gmin pulled N to 0.05 V. The

@@ -99,6 +99,7 @@ def control(vdd):
     code_lines = "\n".join(
         f"if v(xn.trim{b})[length(time)-1] > {vdd / 2}\n  let code = code + {2 ** b}\nend" for b in range(6))
     return f"""
+.option klu
 .control
 set num_threads=1
 save v(xn.spike_latch) {trim_nodes} v(vmem)
