@@ -35,7 +35,8 @@ tran 20p 420n
 * edges of the second cycle (clk rises at 210 ns and falls at 310 ns)
 * A phase counts as off below 10% of vdd, so a non-overlap gap runs from the 10% point
 * of the falling phase to the 10% point of the rising one. Early-before-late order and
-* the phi1r delay are taken at 50%, like the comparator's decision time.
+* the phi1r delay are taken at 50%, like the comparator's decision time, and so is the
+* end of strobe, against the 10% point of phi1r.
 let low = v(vdd)[0] / 10
 let half = v(vdd)[0] / 2
 set low = "$&low"
@@ -54,6 +55,7 @@ meas tran phi1_off when v(phi1)=$low fall=1 td=305n
 meas tran phi1r_off when v(phi1r)=$low fall=1 td=305n
 meas tran phi1e_mid_fall when v(phi1e)=$half fall=1 td=305n
 meas tran phi1_mid_fall when v(phi1)=$half fall=1 td=305n
+meas tran strobe_mid_fall when v(strobe)=$half fall=1 td=305n
 meas tran phi2e_on when v(phi2e)=$low rise=1 td=305n
 meas tran phi2_on when v(phi2)=$low rise=1 td=305n
 
@@ -69,6 +71,8 @@ echo "gap_phi2e_strobe_ns = $&gap_strobe"
 echo "gap_phi1e_phi1_ns = $&gap_early1"
 echo "gap_phi2e_phi2_ns = $&gap_early2"
 echo "phi1r_after_strobe_ns = $&reset_delay"
+let strobe_late = (strobe_mid_fall - phi1r_off) * 1e9
+echo "strobe_after_phi1r_ns = $&strobe_late"
 .endc
 
 .end

@@ -54,21 +54,49 @@ Drift of 0.075 mV a cycle from the X switches
    0.039 mV a cycle over the corners. The cancellation depends on matching of
    the two switches, which the mismatch runs of the trim bench will show.
 
-Drift of 1.0 mV a cycle from the charge left on Caz
+Drift of 1.0 mV a cycle from the comparator's reset kick stored on Caz
    In the whole neuron at tt, S sat 1.2 mV above vreset after each reset, and
    X, which samples vreset in phase 1, carried 0.8 of that onto the membrane
    every cycle (+1.0 mV a cycle with idle inputs). The 95-cycle fire-free run
-   of the pattern then fired 52 cycles early. The cause is the charge that the
-   N-to-vmem switch leaves on N when it opens while S is still held, which
-   Caz stores as an offset of S. Its half-width dummy (1.5 um) did not cancel
-   it, and making the X switches 1 um wide left the drift at +1.08 mV. The
-   dummy was widened to 2.1 um, which nulls the drift at tt (+0.016 mV a
-   cycle, idle inputs after calibration) but gives -0.27 mV at ss_cold and
-   -0.21 mV at ff_hot, and the drift moved by up to 0.15 mV between dummy
-   widths 2.0 and 2.25 um. A tuned dummy is not a corner-proof fix, so the
-   corners stay open. The next step is a reset whose stored error does not
-   depend on how a switch's charge divides, for example releasing N through
-   a switch whose two sides see equal impedance.
+   of the pattern then fired 52 cycles early.
+
+   First attempt: the charge that the N-to-vmem switch leaves on N was taken
+   for the cause. Making the X switches 1 um wide left the drift at +1.08 mV
+   a cycle. Second attempt: the dummy on N widened from 1.5 to 2.1 um, which
+   nulled the drift after the calibration's last reset at tt (+0.016 mV a
+   cycle) but gave -0.27 mV at ss_cold and -0.21 mV at ff_hot, and -0.28 mV
+   a cycle at tt after a fire's reset (accumulate bench, drift_lsb = -1.1
+   over 16 idle cycles; the pattern's membrane ran 8.6 LSB below the ideal).
+   A drift that depends on what the last decision was pointed at the
+   comparator.
+
+   Cause: the phase generator ended strobe at the clock's fall, 0.4 ns
+   before the reset switches opened. The StrongARM's reset kicked vmem, the
+   OTA had no time to recover it, and Caz stored the error: +1.1 mV after the
+   calibration's reset and +0.8 mV after a fire (S minus vreset 150 ns after
+   the reset, accumulate bench at tt with the same 2.1 um dummy and the old
+   and new strobe).
+
+   Third attempt: strobe ended as phi1r rose, so that the comparator reset
+   at the start of the integrator's reset. The drift went away, but the
+   threshold error after trim moved to -0.94 to -1.19 LSB at ss_cold (trim
+   bench, 20 samples, one outside the specification's 1 LSB), against -0.44
+   to -0.19 LSB before (4 samples). With a 7.5 ns strobe the comparator sat
+   in reset for 190 ns between decisions, and its trip point at the 0.86 V
+   threshold no longer matched the one the calibration found at 0.6 V.
+
+   Fix: strobe keeps its length and ends 2.8 to 5.0 ns after phi1r falls
+   (phases bench, ff_hot to ss_cold), once the integrator's reset switches
+   are open, so the kick is taken up by the OTA in phase 2 and nothing is
+   stored. The dummy is back at half of the switch (1.5 um). S then sits
+   +0.03 mV from vreset after the calibration's reset and +0.12 to +0.13 mV
+   after a fire at all three corners, and drift_lsb is +0.17, +0.29 and
+   +0.09 LSB over 16 idle cycles at tt, ss_cold and ff_hot (accumulate
+   bench, ``signoff sim signoff/rioneuron.toml accumulate --corner C``).
+   The threshold error at ss_cold is -0.56 to -0.06 LSB over 4 samples
+   (``signoff sim signoff/rioneuron.toml trim --corner ss_cold --samples
+   4``). The row phases_comparator_reset_late keeps the end of strobe at
+   least 1.5 ns after phi1r.
 
 Synapse and trim DAC
 --------------------

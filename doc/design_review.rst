@@ -55,9 +55,11 @@ every corner yet, signoff/pending says so.
        the membrane, 13 mV over 16 cycles. A 1 mV reset residue does the same.
      - high
      - Half-width dummy switch on N in antiphase, and a reset that settles
-       vmem to 0.1 mV.
+       vmem to 0.1 mV. The comparator's strobe ends about 3 ns after the
+       integrator's reset switches open, so the kick of its reset is taken
+       up by the OTA instead of being stored on Caz.
      - accumulate bench (drift_lsb over 16 idle cycles after a reset from
-       1.33 V)
+       1.33 V); the row phases_comparator_reset_late
    * - R6
      - A strobe at the clock edge, before X leaves S, kicks about 2 mV onto S,
        and X carries part of it onto Cf, up to 1.6 mV a cycle depending on a
@@ -81,8 +83,9 @@ every corner yet, signoff/pending says so.
      - high
      - gm(Mc) at least 3 x 2 pi GBW Cc, and the hold phase added to the loop
        bench.
-     - loop bench (pm_integrate, pm_hold, pm_reset); planted fault
-       miller_compensation
+     - loop bench (pm_integrate, pm_hold, pm_reset, with every unity-gain
+       crossing scored); the planted fault miller_compensation, which fails
+       pm_reset
    * - R9
      - The 16-cycle budget left out the finite-gain leak, which takes 4.0 mV
        of 16 cycles of +28 mV at 60 dB.

@@ -60,11 +60,7 @@ XMx2 x gx2 s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * reset switches and the dummy on N
 XMsn vmem gn n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.55 kohm, pole with Caz near 300 MHz
-* A half-width dummy (1.5 um) left S 1.2 mV above vreset after each reset, and X
-* carries 0.8 of that onto the membrane every cycle (1.0 mV a cycle at tt). 2.1 um
-* nulls the drift at tt (0.016 mV a cycle) but leaves -0.27 mV at ss_cold and
-* -0.21 mV at ff_hot.
-XMdummy n gd n vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ tuned, not half of XMsn
+XMdummy n gd n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XMsn, takes back the half of its charge left on N
 XMss s gs vreset vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * phase buffers
