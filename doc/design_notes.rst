@@ -151,6 +151,47 @@ Phase gaps too short
    NOR slow the start of each phase but not its end, which gives gaps of 0.56
    ns or more at ff_hot.
 
+Figures not met yet
+-------------------
+
+These figures miss a budget of the plan or a stretch row. Each is listed in
+signoff/pending. The figures are from ``signoff run signoff/rioneuron.toml``
+on the schematic.
+
+Membrane noise after 16 cycles of 4.1 mV
+   The noise bench estimates 217 uV rms a cycle and 4.06 mV after 16 cycles
+   at tt (3.36 to 5.00 mV over the corners), against a budget of 1.2 mV.
+   The 16-cycle figure is not the per-cycle noise added 16 times. The noise
+   of N against S when the reset opens (310 uV rms at tt, 100 kHz to
+   10 GHz) stays on Caz until the next reset, and X carries 0.8 of it onto
+   the membrane in every cycle, like the drift of the injection charge. Over
+   the 95-cycle fire-free run of the pattern the same sample would add about
+   24 mV rms (6 LSB), far beyond the 3 LSB margin of the pattern. The
+   transient benches are noiseless, so the pattern rows do not see it. No
+   attempt has been made yet. We see two ways to go: narrow the bandwidth
+   in which the reset samples the OTA's noise (a larger load or a slower N
+   switch at the end of reset), or store the OTA's offset again in every
+   cycle, so that the sample of one cycle no longer repeats in the next.
+
+Settling within 40 ns (stretch)
+   The settle bench gives 54.0 ns at tt, 59.6 ns at ss_cold and 51.0 ns at
+   ff_hot for the 480 mV step, which meets the 80 ns row but not the 40 ns
+   stretch. The slew rate at ss_cold is 45 V/us, so about 11 ns of the step
+   is slewing and the rest is the linear tail with a time constant near
+   7 ns. The stretch needs about twice the GBW and slew current. The supply
+   power is 0.60 mW against 1.3 mW, so the next step is to double the OTA's
+   currents and keep the reset phase margin (62.8 degrees at ff_hot) above
+   55 degrees. No attempt has been made yet.
+
+Threshold error within half an LSB (stretch)
+   After the trim, 5 of 40 samples lie outside 0.5 LSB, the worst at
+   -0.56 LSB (trim bench, ss_cold and ff_hot). The mean is -0.21 LSB at
+   ss_cold and -0.17 LSB at ff_hot, with a spread of 0.22 LSB. A negative
+   error fires late. The trim step is 2 mV (0.5 LSB), the comparator's trip
+   moves by -0.76 mV between 0.6 and 0.86 V at ss_cold, and the bench reads
+   to 1/8 LSB. A 1 mV trim step would halve the first term. No attempt has
+   been made yet.
+
 Benches
 -------
 

@@ -6,7 +6,8 @@ rst_n, calibrates, and then integrates exactly theta in every cycle while
 ngspice bisects vth between stops: a fire raises the lower bound, a no-fire
 lowers the upper bound. A no-fire leaves the membrane unreset, so the next
 decision fires on twice theta and is dropped, and only decisions whose packet
-was integrated straight after a reset are scored.
+was integrated straight after a reset are scored. The error is the trip level
+of vth minus theta in LSB, so a positive error fires early.
 """
 
 import os

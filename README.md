@@ -87,6 +87,14 @@ Other figures of the same run, printed by the benches:
 | settle | slew rate (V/us) | 81.7 | 45.3 | 109.7 |
 | trim | cycles to a threshold figure, 20 samples a corner | not run | 22 to 25 | 22 to 25 |
 
+Note that the transient benches are noiseless. The noise estimate after 16
+cycles (4.06 mV at tt) is well over the 1.2 mV that the design was planned
+for, because the noise sampled on Caz at each reset is carried onto the
+membrane in every cycle. Over the pattern's 95-cycle fire-free run the same
+mechanism would give about 6 LSB rms, so the pattern's fires are not yet
+safe against noise on silicon. doc/design_notes.rst gives the cause and the
+next steps.
+
 ![Membrane during the 100-cycle pattern at tt](doc/membrane_tt.png)
 
 The plot is the membrane of the same run at tt against the ideal weighted sum,
