@@ -80,8 +80,10 @@ Drift of 1.0 mV a cycle from the comparator's reset kick stored on Caz
    Third attempt: strobe ended as phi1r rose, so that the comparator reset
    at the start of the integrator's reset. The drift went away, but the
    threshold error after trim moved to -0.94 to -1.19 LSB at ss_cold (trim
-   bench, 20 samples, one outside the specification's 1 LSB), against -0.44
-   to -0.19 LSB before (4 samples). With a 7.5 ns strobe the comparator sat
+   bench, 20 samples, one outside the specification's 1 LSB, in a whole
+   ``signoff run signoff/rioneuron.toml``), against -0.44 to -0.19 LSB
+   before (``signoff sim signoff/rioneuron.toml trim --corner ss_cold
+   --samples 4``). With a 7.5 ns strobe the comparator sat
    in reset for 190 ns between decisions, and its trip point at the 0.86 V
    threshold no longer matched the one the calibration found at 0.6 V.
 
