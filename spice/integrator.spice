@@ -42,7 +42,9 @@ Xcf12 s vmem integrator_ten_units
 Xcf13 s vmem integrator_ten_units
 Xcf14 s vmem integrator_ten_units
 
-* Caz, 80 units, bottom plates on s
+* Caz, 320 units, bottom plates on s. Caz is large for noise: with the N switch it
+* sets a pole that narrows the bandwidth in which the reset samples the amplifier's
+* noise, its own kT/C falls, and the pair's gate capacitance divides N less.
 Xcaz0 n s integrator_ten_units
 Xcaz1 n s integrator_ten_units
 Xcaz2 n s integrator_ten_units
@@ -51,6 +53,30 @@ Xcaz4 n s integrator_ten_units
 Xcaz5 n s integrator_ten_units
 Xcaz6 n s integrator_ten_units
 Xcaz7 n s integrator_ten_units
+Xcaz8 n s integrator_ten_units
+Xcaz9 n s integrator_ten_units
+Xcaz10 n s integrator_ten_units
+Xcaz11 n s integrator_ten_units
+Xcaz12 n s integrator_ten_units
+Xcaz13 n s integrator_ten_units
+Xcaz14 n s integrator_ten_units
+Xcaz15 n s integrator_ten_units
+Xcaz16 n s integrator_ten_units
+Xcaz17 n s integrator_ten_units
+Xcaz18 n s integrator_ten_units
+Xcaz19 n s integrator_ten_units
+Xcaz20 n s integrator_ten_units
+Xcaz21 n s integrator_ten_units
+Xcaz22 n s integrator_ten_units
+Xcaz23 n s integrator_ten_units
+Xcaz24 n s integrator_ten_units
+Xcaz25 n s integrator_ten_units
+Xcaz26 n s integrator_ten_units
+Xcaz27 n s integrator_ten_units
+Xcaz28 n s integrator_ten_units
+Xcaz29 n s integrator_ten_units
+Xcaz30 n s integrator_ten_units
+Xcaz31 n s integrator_ten_units
 
 * X switches
 * The two charges that the X switches leave on X and S in a cycle cancel only when their
@@ -59,8 +85,8 @@ XMx1 x gx1 vreset vss sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 
 XMx2 x gx2 s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 pF of synapses through 0.4 kohm
 
 * reset switches and the dummy on N
-XMsn vmem gn n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.55 kohm, pole with Caz near 300 MHz
-XMdummy n gd n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of XMsn, takes back the half of its charge left on N
+XMsn vmem gn n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.33 kohm, pole with Caz and the pair near 130 MHz
+XMdummy n gd n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of XMsn, takes back the half of its charge left on N
 XMss s gs vreset vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * phase buffers
@@ -86,7 +112,7 @@ XMr4p gs gd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * wire loads (estimates), with 0.4 fF of bottom plate to substrate per unit
 cw_cf_bottom vmem vss 60f
-cw_caz_bottom s vss 32f
+cw_caz_bottom s vss 128f
 cw_vmem vmem vss 20f
 cw_s s vss 15f
 cw_x x vss 10f

@@ -1,39 +1,43 @@
 * Two-stage integrator amplifier with Ahuja compensation
 
-.subckt ota vdd vss inp inn out vbn vbp vbc
+.subckt ota vdd vss inp inn out vbn vbr vbo vbt vbc
 
-* The pfet threshold rises with length (about 0.65 V at 0.15 um, 1.0 V at 0.5 um). With
-* the inputs at 0.6 V the pair's source must stay low enough for the tail at 1.71 V and
-* 0 C, so the pair is short and wide (weak inversion, vsg 0.91 V at ss_cold), which
-* leaves the tail 50 mV above saturation. A longer pair would raise the gain and lose
-* the tail.
+* The reset sample on Caz is about kT/Cc times the amplifier's excess noise, so Cc is
+* 3.3 pF and the first stage carries the current that keeps GBW near 50 MHz with it.
+* In this kit an nfet's channel noise is two to five times its textbook value, so every
+* nmos that feeds current into n1 is long, degenerated and held well above threshold.
 
 * input stage
-XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA, 3 x XMb3
-XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58 $ bodies on tail, so no body effect
-XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ d1 near n1, equal pair drains
-XM4 n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 160 uA, 70 mV spare at ss_cold
+XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=350 l=0.25 ad=101.5 as=101.5 pd=700.58 ps=700.58 $ weak inversion, gm 1.2 mS
+XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=350 l=0.25 ad=101.5 as=101.5 pd=700.58 ps=700.58 $ bodies on tail, no body effect
+XM3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM4 n1 d1 s4 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XR3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ 0.15 V, halves the load's noise current
+XR4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5
+
+* The degenerated load puts d1 near 0.85 V while n1 sits at the second stage's vgs
+* (0.7 V). The short pair's drain-induced threshold shift turns that difference into
+* -5 to -11 mV of systematic offset, which the start-up trim and Caz take out. More
+* degeneration gave -13 mV and little less noise.
 
 * Ahuja branch
-XMret n1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.5 l=1 ad=11.165 as=11.165 pd=77.58 ps=77.58 $ 40 uA, trimmed to XMsink
-XMc n1 vbc xc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm 0.65 mS, weak inversion
-XMsink xc vbn vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=2 ad=3.132 as=3.132 pd=22.18 ps=22.18 $ 40 uA, low gm for noise
-XCc xc out sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pF
-
-* Any difference between XMret and XMsink flows into n1 and is an offset of about
-* 5 mV/uA, so XMret is trimmed against the drain voltages of both copies.
+XMret n1 vbr vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=2 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 80 uA, vsg 0.2 V above threshold
+XMc n1 vbc xc vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm 2.5 mS, Ahuja zero near 3 GBW
+XMsink xc vbn ss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 80 uA, slews Cc at 25 V/us
+XRsink ss vss vss sky130_fd_pr__res_high_po w=0.35 l=1 $ 0.13 V of degeneration
+XCc xc out sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF
 
 * output stage
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ vdsat 0.13 V for vmem at 0.34 V
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 200 uA, 20 x XMb3
+XM7 out vbo vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 200 uA
 
 * wire loads (estimates)
-cw_tail tail vss 5f
-cw_d1 d1 vss 3f
-cw_n1 n1 vss 5f
-cw_xc xc vss 3f
-cw_out out vss 5f
-cw_cc_bottom out vss 7f
+cw_tail tail vss 10f
+cw_d1 d1 vss 5f
+cw_n1 n1 vss 8f
+cw_xc xc vss 5f
+cw_out out vss 8f
+cw_cc_bottom out vss 15f
 
 .ends ota

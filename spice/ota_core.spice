@@ -4,6 +4,6 @@
 .include ota.spice
 
 .subckt ota_core vdd vss ibias inp inn out
-Xbias vdd vss ibias vbn vbp vbc bias
-Xota vdd vss inp inn out vbn vbp vbc ota
+Xbias vdd vss ibias vbn vbr vbo vbt vbc bias
+Xota vdd vss inp inn out vbn vbr vbo vbt vbc ota
 .ends ota_core
