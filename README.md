@@ -98,7 +98,7 @@ next steps.
 ![Membrane during the 100-cycle pattern at tt](doc/membrane_tt.png)
 
 The plot is the membrane of the same run at tt against the ideal weighted sum,
-with the fires as red lines. The neuron has 511 transistors. The pattern bench simulates 117 clock cycles
+with the fires as red lines. The neuron has 521 transistors. The pattern bench simulates 117 clock cycles
 in about 10 minutes at tt, 5.0 s a cycle.
 
 ## Use
@@ -112,6 +112,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending with its reason.
 
 Python packages are in requirements.txt (numpy, scipy, matplotlib, pytest).
+Both commands below install them with pip the first time they run, and
+build/requirements.stamp records the install, so nothing is needed before them.
 
 The main job runs the 100-cycle input pattern on the whole neuron at the
 typical corner, prints its fires against the ideal neuron, and writes the
