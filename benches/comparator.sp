@@ -1,5 +1,5 @@
 comparator: decision time, hold across reset, trip shift and power at 5 MHz
-.include spice/comparator.spice
+* the comparator comes with the cells of the run
 
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}

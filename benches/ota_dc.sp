@@ -1,6 +1,6 @@
 Integrator amplifier DC gain over the membrane range
 
-.include spice/ota_core.spice
+* ota_core comes with the cells of the run
 
 vdd vdd 0 {vdd}
 ib vdd ibias 10u

@@ -1,6 +1,6 @@
 * Switched-capacitor integrator with offset storage
 
-.include ota_core.spice
+* ota_core is a listed cell, so it comes with the netlist of each run and is not included here.
 
 * ten unit capacitors
 .subckt integrator_ten_units top bottom

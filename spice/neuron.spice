@@ -1,10 +1,9 @@
 * rioneuron top: blocks, reference mux, reset gate, calibration mask and controller
 
+* Only the integrator is included. The listed cells (synapse, trimdac, comparator, phasegen
+* and ota_core) come with the netlist of each run, and a second copy of a cell's helper
+* subcircuits would be a duplicate definition.
 .include integrator.spice
-.include synapse.spice
-.include trimdac.spice
-.include comparator.spice
-.include phasegen.spice
 
 * minimum inverter for the controller's bridged outputs
 .subckt neuron_inv vdd vss a y
