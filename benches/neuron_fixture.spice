@@ -1,9 +1,7 @@
 * whole-neuron fixture: supply, vreset, bias current, the neuron and its loads
 * The deck drives vth_src.
 
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 0.5
-cdecouple vdd 0 1n
+.include benches/supply.spice
 vreset_src vreset_src 0 0.6
 rreset vreset_src vreset 100
 creset vreset 0 50p

@@ -1,8 +1,6 @@
-phases: non-overlap gaps and strobe timing of the phase generator under load
-.include spice/phasegen.spice
-.include spice/comparator.spice
-
-vdd vdd 0 {vdd}
+phases: non-overlap gaps, strobe timing and the comparator's decision against phi1r
+* phasegen and the comparator come with the cells of the run
+.include benches/supply.spice
 
 * 5 MHz clock, 1 ns edges, through the bench source impedance
 vclk clk_src 0 pulse(0 {vdd} 9.5n 1n 1n 99n 200n)
@@ -17,20 +15,51 @@ cphi1e phi1e 0 20f
 cphi2e phi2e 0 20f
 cphi1r phi1r 0 10f
 
-* the comparator on strobe, with its inputs near the threshold reference
+* The comparator is the load on strobe, and its decision is timed on that same strobe.
+* Its membrane input steps from 1 mV below its trip point to 1 mV above it for the
+* second cycle and back below it for the third.
 vref ref_src 0 0.86
 rref ref_src inn 2k
 cref inn 0 2p
-rmem ref_src inp 2k
+vtrip mem_a ref_src 0
+vstep mem_b mem_a pwl(0 -1m 130n -1m 131n 1m 330n 1m 331n -1m)
+rmem mem_b inp 2k
 cmem inp 0 1p
 xcmp vdd 0 inp inn strobe q qb comparator
+
+* q drives the reset gate (about 6 fF of gates) and its wire
 cq q 0 10f
 cqb qb 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi1r) v(strobe)
-tran 20p 420n
+save v(vdd) v(clk) v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi1r) v(strobe) v(q)
+
+* rising trip point (inp - inn) at the threshold level, by bisection on the first strobe
+set lo = -0.04
+set hi = 0.04
+let n = 0
+while n < 13
+  let mid = ($lo + $hi) / 2
+  let probe = mid + 1m
+  set mid = "$&mid"
+  set probe = "$&probe"
+  alter vtrip dc = $probe
+  tran 20p 40n
+  let qend = v(q)[length(v(q)) - 1] - v(vdd)[0] / 2
+  if qend > 0
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy
+  let n = n + 1
+end
+let trip = ($lo + $hi) / 2
+set trip = "$&trip"
+alter vtrip dc = $trip
+
+tran 20p 440n
 
 * edges of the second cycle (clk rises at 210 ns and falls at 310 ns)
 * A phase counts as off below 10% of vdd, so a non-overlap gap runs from the 10% point
@@ -73,6 +102,20 @@ echo "gap_phi2e_phi2_ns = $&gap_early2"
 echo "phi1r_after_strobe_ns = $&reset_delay"
 let strobe_late = (strobe_mid_fall - phi1r_off) * 1e9
 echo "strobe_after_phi1r_ns = $&strobe_late"
+
+* Decisions of the second cycle (q rises, a fire) and of the third (q falls after a
+* fire), each against the rise of phi1r in the same cycle. A fire decided late shortens
+* the reset, and a late fall lets phi1r reset a membrane that did not fire.
+meas tran q_up when v(q)=$half rise=1 td=205n
+meas tran strobe_up3 when v(strobe)=$half rise=1 td=405n
+meas tran q_down when v(q)=$half fall=1 td=405n
+meas tran phi1r_up3 when v(phi1r)=$half rise=1 td=405n
+let decide = max(q_up - strobe_mid_rise, q_down - strobe_up3) * 1e9
+let reset_margin = min(phi1r_mid_rise - q_up, phi1r_up3 - q_down) * 1e9
+let trip_mv = $trip * 1000
+echo "trip_mv = $&trip_mv"
+echo "decide_ns = $&decide"
+echo "phi1r_after_decision_ns = $&reset_margin"
 .endc
 
 .end

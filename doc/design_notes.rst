@@ -120,6 +120,27 @@ Half-step square moving on a change of cal
    change of cal outside reset would have moved a plate. Both squares now rest
    at the same level whatever cal is.
 
+Synapse latch with no defined start
+   The phase-1 latch on spike and mask keeps its state in a clocked keeper
+   while phi1 is low, so before the first phase 1 it held whatever the
+   operating point gave it. In a scratch deck of one synapse at tt with the
+   mask low, the operating point put the latch on active, and a latch
+   started that way (with .ic in the scratch deck) stayed active until phi1
+   opened at 104 ns. In the whole neuron the operating point happened to
+   give idle, but nothing in the circuit chose it.
+
+   Fix: the mask's PMOS now pulls idle straight to vdd instead of through
+   the clocked stack, and an NMOS on mask_n in series with the keeper's
+   pull-down keeps the two from fighting. The controller asserts the mask
+   from reset through calibration, so the mask sets the latch to idle
+   whether or not phi1 is high. In the neuron the mask is high during the
+   operating point and again from about 9 ns on, once rst_n has reset the
+   controller. Synapses 0 and 7 sit at idle = 1.80 V and active = 0 V from
+   t = 0 to the first phi1, and the figures did not move (error_lsb -0.444,
+   drift_lsb +0.170, no fire errors, accumulate bench,
+   ``signoff sim signoff/rioneuron.toml accumulate --corner tt``). The
+   repair costs one transistor a synapse, 521 in the neuron.
+
 Comparator and phase generator
 ------------------------------
 
@@ -152,6 +173,25 @@ Phase gaps too short
    between phi2 and phi1 at tt. Long devices in the phase-1 NAND and phase-2
    NOR slow the start of each phase but not its end, which gives gaps of 0.56
    ns or more at ff_hot.
+
+Reset hazard measured against two strobes
+   phi1r may start a reset only once the comparator has decided. The
+   comparator bench timed the decision on its own two-inverter strobe and
+   the phases bench timed phi1r from the phase generator's strobe, so no run
+   saw the two together. The phases bench now finds the comparator's trip
+   point by bisection on the first strobe, holds its membrane input 1 mV
+   above it for the second cycle (q rises) and 1 mV below it for the third
+   (q falls), and times both decisions and phi1r on the generator's strobe,
+   which has the comparator as its load. The row comparator_before_reset
+   asks for at least 1 ns between q and phi1r, both at 50%. phi1r takes
+   0.85 ns (tt) to 1.08 ns (ss_cold) from 10% to 50%, and q takes under
+   0.1 ns from 50% to 90%, so with 1 ns q is decided before phi1r has left
+   its lowest 10%, well below the threshold of the reset gate's NMOS. The
+   margin is 4.70, 4.18 and 4.17 ns at tt, ss_cold and ff_hot, with
+   decisions of 1.07, 3.85 and 0.62 ns (phases bench,
+   ``signoff sim signoff/rioneuron.toml phases --corner C``, the edge times
+   from two extra measures in a copy of it). The rows comparator_decide and
+   phases_reset_after_decision are kept as they were.
 
 Figures not met yet
 -------------------
@@ -219,3 +259,31 @@ Packet charge from integrated source currents
    on small packets, because of first-order steps at breakpoints. The block
    checks read charge from a current-controlled source into a capacitor
    instead, over windows that end when phi2e opens.
+
+Phases bench on an ideal supply
+   The phases bench fed the phase generator and the comparator straight from
+   the source, while the whole-neuron benches go through 0.5 ohm and 1 nF of
+   decoupling. That supply is now benches/supply.spice, included by the
+   whole-neuron fixture and by the phases bench. The phase rows moved by
+   0.3 ps or less at tt, ss_cold and ff_hot.
+
+Duplicate subcircuit definitions
+   Every deck that reached ota_core.spice or trimdac.spice logged
+   "redefinition of .subckt" for bias and ota (loop, ota_dc, settle, noise
+   and the whole-neuron benches) and for trimdac_half, trimdac_half4 and
+   trimdac_half16 (the whole-neuron benches). signoff drops a deck's own
+   copy of a listed cell, but not the other subcircuits in the same file,
+   and ngspice kept the netlist's copy and ignored the deck's. No deck or
+   subcircuit file includes a listed cell now, because every run gets them
+   with its netlist. The neuron top includes only the integrator, and the
+   integrator no longer includes ota_core. The tt logs of loop, ota_dc,
+   settle, noise, power, comparator, phases and accumulate hold no warning,
+   and their figures are unchanged. The trim bench already left out the
+   listed cells when it inlined the neuron.
+
+Python requirements on a fresh clone
+   The README's two commands depended on a pip step in the CI script, so on
+   a fresh clone the post scripts and tests could fail on a missing package
+   (scipy, which two tests import, was missing on this machine). make now
+   installs requirements.txt once per build tree, records it in
+   build/requirements.stamp, and keeps no pip cache, so an empty HOME works.
