@@ -4,8 +4,9 @@ PYTHON ?= python3
 BUILD  := build
 COSIM  := $(BUILD)/cosim
 CONFIG := signoff/rioneuron.toml
+CROSSINGS := crossings/crossings.toml
 
-.PHONY: all cosim pattern test signoff clean
+.PHONY: all cosim pattern crossings test signoff clean
 
 all: cosim
 
@@ -22,6 +23,16 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 pattern: all
 	signoff sim $(CONFIG) pattern --corner tt
 	$(PYTHON) -m rioneuron.pattern_check --plot doc/membrane_tt.png $(BUILD)/signoff/rioneuron.sim.pattern/spec/pattern/tt
+
+# block benches at the crossing corners, outside CI, two runs at a time
+# A miss makes signoff exit 1, so its status is ignored here and the table script
+# fails on any figure that a run did not leave.
+crossings: all
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings/logs
+	$(PYTHON) -m rioneuron.crossings_table runs $(CROSSINGS) | xargs -P2 -L1 sh -c \
+	  'echo "$$0 at $$1"; signoff sim -j 1 --out $(BUILD)/crossings/$$0/$$1 $(CROSSINGS) $$0 --corner $$1 > $(BUILD)/crossings/logs/$$0.$$1.log 2>&1 || true'
+	$(PYTHON) -m rioneuron.crossings_table table $(CROSSINGS) $(BUILD)/crossings doc/crossings.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests
