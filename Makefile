@@ -30,9 +30,11 @@ pattern: all
 crossings: all
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings/logs
+	$(PYTHON) -m rioneuron.crossings_table commit doc/crossings.rst > $(BUILD)/crossings/commit
 	$(PYTHON) -m rioneuron.crossings_table runs $(CROSSINGS) | xargs -P2 -L1 sh -c \
 	  'echo "$$0 at $$1"; signoff sim -j 1 --out $(BUILD)/crossings/$$0/$$1 $(CROSSINGS) $$0 --corner $$1 > $(BUILD)/crossings/logs/$$0.$$1.log 2>&1 || true'
-	$(PYTHON) -m rioneuron.crossings_table table $(CROSSINGS) $(BUILD)/crossings doc/crossings.rst
+	$(PYTHON) -m rioneuron.crossings_table table --commit "$$(cat $(BUILD)/crossings/commit)" \
+	  $(CROSSINGS) $(BUILD)/crossings doc/crossings.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests
