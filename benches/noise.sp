@@ -86,11 +86,15 @@ let cycle_uv = 0.8*sqrt(x_sample_uv^2 + s_integrate_uv^2)
 * The Caz sample stays until the next reset and X carries it over every cycle, so it
 * adds up linearly, while the per-cycle terms add as independent samples.
 let sixteen_uv = sqrt(16*cycle_uv^2 + (16*0.8*caz_sample_uv)^2)
+
+* the same sum over the 95-cycle fire-free run of the 100-cycle pattern
+let run_uv = sqrt(95*cycle_uv^2 + (95*0.8*caz_sample_uv)^2)
 echo "x_sample_uv = $&x_sample_uv"
 echo "s_integrate_uv = $&s_integrate_uv"
 echo "caz_sample_uv = $&caz_sample_uv"
 echo "cycle_uv = $&cycle_uv"
 echo "sixteen_uv = $&sixteen_uv"
+echo "run_uv = $&run_uv"
 .endc
 
 .end
