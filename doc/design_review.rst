@@ -137,3 +137,115 @@ A second reading of the plan found three more cases. All three held.
      - The controller keeps the mask through cycle E and opens the synapses at
        E+1, with ready. E+1 is the first cycle of operation.
      - pattern bench (early_fires); rtl/neuron_ctrl.sv
+
+Offset null in place of Caz
+---------------------------
+
+The noise frozen on Caz at every reset is carried onto the membrane in every
+cycle until the next fire, so a revision of the plan removed Caz and nulled the
+amplifier's offset once at start-up through an auxiliary input pair. It was
+read by a reviewer who had no part in it, first as a null that the amplifier
+settles as a follower (V1 to V5), then as a servo null read by a second
+reviewer (W1 to W5). Every case held. W3 cannot be cured by any null that is
+set once, so the revision was set aside and Caz stays. The reset sample is
+made small instead, by a quieter amplifier and a larger Caz, and the datasheet
+states the longest fire-free run that the noise allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why the null was set aside
+     - Covered by
+   * - V1
+     - The follower null leaves the output at vreset + 30 Vos, so after every
+       reset S sits (nul - vreset)/A from vreset. At 9 mV of offset and 63 to
+       68 dB that is 107 to 191 uV, a drift of 86 to 153 uV a cycle and 8 to
+       14 mV over 95 cycles.
+     - high
+     - A servo would hold the output at vreset during the null. Set aside with
+       the revision.
+     - Caz stores the offset at the output's own level, so no such term
+       exists. Drift is measured by the accumulate bench (drift_lsb).
+   * - V2
+     - The reset gate has no null term. A fire during the null shorts S to
+       vmem while S is held at vreset, so the output stage drives the vreset
+       line and the null never settles.
+     - high
+     - A null term in the reset gate would be needed. Set aside with the
+       revision.
+     - Not applicable with Caz.
+   * - V3
+     - A null pair on a 1 to 2 uA tail cancels only 2.7 to 6.7 mV, needs
+       0.36 V of overdrive for 12 mV and slews its capacitor at 1 to 2 V/us,
+       so it does not settle in four cycles.
+     - high
+     - A degenerated pair on about 10 uA, eight null cycles and a trim bench
+       of 35 cycles a sample. Set aside with the revision.
+     - Not applicable. The trim bench holds 30 cycles a sample.
+   * - V4
+     - The 95-cycle budget added the frozen residue in quadrature. Added
+       linearly, 55 uV becomes 4.2 mV over 95 cycles, and the amplifier's
+       1/f noise between the null and the run was left out.
+     - high
+     - The frozen sample is added linearly in every noise estimate. This fix
+       was kept.
+     - noise bench (caz_sample_uv, sixteen_uv, run_uv), rows
+       noise_reset_sample and noise_16_budget
+   * - V5
+     - The null capacitor does not hold. At 1 pA and 85 C its 20 uV allowance
+       is gone in 0.6 ms, and no bench runs longer than 24 us.
+     - medium
+     - A switched-off servo tail and a stated recalibration interval. Set aside
+       with the revision.
+     - Not applicable. Caz is refreshed at every reset.
+   * - W1
+     - A PI servo with its crossover at twice its zero settles with a 318 ns
+       time constant. Eight cycles leave 7.5 mV at vmem and 50 uV on the null
+       capacitor against 10 uV, and a 1 kohm S switch takes the margin to 52
+       degrees.
+     - high
+     - 16 null cycles or a two-rate servo, 38 to 41 cycles a trim sample. Set
+       aside with the revision.
+     - Not applicable.
+   * - W2
+     - With the servo's tail switched off, its mirror gate relaxes and puts
+       about 1.3 fC into the null node after 20 us (90 uV at S). The node is
+       then left on two leaking drains whose net current follows the
+       membrane, 67 uV/ms at S for 1 pA at ff_hot.
+     - high
+     - A T-switch on the null node and a matched capacitor on the second gate.
+       Set aside with the revision.
+     - Not applicable.
+   * - W3
+     - A degenerated null pair's transconductance follows its resistors while
+       the input pair's falls 0.34%/K, so a nulled offset comes back at about
+       0.25%/K of itself. A 12 mV part nulled at 0 C has 2.6 mV at S at 85 C,
+       against 37 uV that a 95-cycle run allows.
+     - high
+     - None inside a null that is set once. This is why the revision was set
+       aside. Caz stores the offset again at every reset and follows
+       temperature.
+     - Caz kept. The trim bench finds the trim at each corner it runs.
+   * - W4
+     - The 95-cycle budget does not close. 0.17 mV a cycle and a 30 uV
+       residue give 2.82 mV against 2.4 mV, the finite-gain leak (1.3 LSB for
+       a run 32 LSB above reset at 66 dB) was left out, and 1/f noise below
+       50 kHz is no longer removed.
+     - medium
+     - The leak is carried in the run's budget. The amplifier's low-frequency
+       noise and the noise of the Ahuja source, sink and their bias lines
+       were lowered. This fix was kept.
+     - noise bench (the noise terms); pattern bench (largest membrane error
+       against the ideal sum, which includes the leak)
+   * - W5
+     - The null pair's degeneration drops 0.13 to 0.2 V, so at ss_cold its
+       tail has 0.2 V less than the main tail and enters triode for one sign,
+       where a 10 mV supply step moves the null by 1.2 mV at S.
+     - medium
+     - The null pair's fixed gate at a lower reference. Set aside with the
+       revision.
+     - Not applicable.
