@@ -1,13 +1,17 @@
 # rioneuron build and run targets
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD  := build
 COSIM  := $(BUILD)/cosim
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rioneuron.toml
+CONFIGS := signoff/ota_core.toml $(CONFIG)
 
-.PHONY: all cosim pattern test signoff clean
+.PHONY: all cosim layout layout-png pattern test signoff clean
 
-all: cosim
+all: cosim layout
 
 # controller for ngspice's d_cosim, built by Verilator through vlnggen
 cosim: $(COSIM)/neuron_ctrl_cosim.so
@@ -18,6 +22,18 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 	cd $(COSIM) && ngspice vlnggen neuron_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -s $@
 
+# ota_core drawn by Magic from the kit's device generators
+layout: $(LAYOUT)/ota_core.gds
+
+$(LAYOUT)/ota_core.gds: layout/ota_core.tcl
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl > $(LAYOUT)/ota_core.log 2>&1 || (cat $(LAYOUT)/ota_core.log; exit 1)
+	test -s $@
+
+# picture of the layout for the design notes, with KLayout's Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/ota_core_png.py
+
 # 100-cycle pattern at the typical corner, fires against the ideal and a membrane plot
 pattern: all
 	signoff sim $(CONFIG) pattern --corner tt
@@ -25,7 +41,7 @@ pattern: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -153,6 +153,39 @@ Phase gaps too short
    NOR slow the start of each phase but not its end, which gives gaps of 0.56
    ns or more at ff_hot.
 
+Layout of the integrator amplifier
+----------------------------------
+
+ota_core is drawn by layout/ota_core.tcl (``make layout``). Each row of
+devices is one call of the kit's generator, and the script wires the fingers
+to their nets by straight metal2 tracks and metal3 spines. Its estimated wire
+loads are gone from the schematic, and every bench now simulates the
+extracted netlist, which carries 548 fF of wiring capacitance
+(``signoff run signoff/ota_core.toml``). On the extracted core the reset
+phase margin is 59.6, 60.6 and 58.5 degrees at tt, ss_cold and ff_hot
+(``signoff sim signoff/rioneuron.toml loop --corner C``), against 62.8
+degrees at ff_hot on the schematic with its estimated wire loads.
+
+.. figure:: ota_core_layout.png
+   :width: 60%
+
+   ota_core as drawn (68.3 x 110.9 um), rendered by ``make layout-png``. The
+   output stage and Cc are at the bottom, the cross-quad input pair in the
+   middle and the bias mirrors at the top, with the spines on the left.
+
+Gates open and the pair's drains on the tail
+   The first extraction (``signoff extract signoff/ota_core.toml
+   ota_core``) reported inp and inn shorted. In the netlist every gate sat
+   on a net of its own and the pair's drains were joined to the tail. Magic's
+   getcell lines up the generator's fixed box, which is the guard ring's
+   outer edge, with the cursor box, while the script had measured each cell
+   by its drawing, whose well reaches 0.265 um further out. Every wire was
+   therefore drawn 0.265 um beside its device, so the gate stubs missed their
+   pads and the drain vias of the pair (0.54 um stripe pitch) touched the
+   tail stripes next to them. The script now moves each placed cell until its
+   drawn corner lies on the box corner and reads back where it landed, and
+   the match passes.
+
 Figures not met yet
 -------------------
 

@@ -25,9 +25,5 @@ XMb7 vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18
 * after a step and shows up as a tail in settling.
 XCvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
-* wire loads (estimates)
-cw_vbn vbn vss 5f
-cw_vbp vbp vss 10f
-cw_vbc vbc vss 5f
 
 .ends bias

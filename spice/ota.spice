@@ -28,12 +28,5 @@ XCc xc out sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pF
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ vdsat 0.13 V for vmem at 0.34 V
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 200 uA, 20 x XMb3
 
-* wire loads (estimates)
-cw_tail tail vss 5f
-cw_d1 d1 vss 3f
-cw_n1 n1 vss 5f
-cw_xc xc vss 3f
-cw_out out vss 5f
-cw_cc_bottom out vss 7f
 
 .ends ota
