@@ -162,14 +162,14 @@ to their nets by straight metal2 tracks and metal3 spines. Its estimated wire
 loads are gone from the schematic, and every bench now simulates the
 extracted netlist, which carries 548 fF of wiring capacitance
 (``signoff run signoff/ota_core.toml``). On the extracted core the reset
-phase margin is 59.6, 60.6 and 58.5 degrees at tt, ss_cold and ff_hot
+phase margin is 60.3, 61.8 and 59.0 degrees at tt, ss_cold and ff_hot
 (``signoff sim signoff/rioneuron.toml loop --corner C``), against 62.8
 degrees at ff_hot on the schematic with its estimated wire loads.
 
 .. figure:: ota_core_layout.png
    :width: 60%
 
-   ota_core as drawn (68.3 x 110.9 um), rendered by ``make layout-png``. The
+   ota_core as drawn (68.3 x 106.8 um), rendered by ``make layout-png``. The
    output stage and Cc are at the bottom, the cross-quad input pair in the
    middle and the bias mirrors at the top, with the spines on the left.
 
@@ -185,6 +185,18 @@ Gates open and the pair's drains on the tail
    tail stripes next to them. The script now moves each placed cell until its
    drawn corner lies on the box corner and reads back where it landed, and
    the match passes.
+
+Offset of 19 mV from the fingers of the Ahuja return
+   XMret was first drawn as four fingers of 9.625 um, which Magic rounds to
+   9.63 um, while the mirror it is set against (XMb4) has 5 um fingers. The
+   extracted core then needed 0.617 V at inn to put out at 0.85 V against
+   0.598 V on the schematic (ota_dc bench at ff_hot, ``signoff sim
+   signoff/rioneuron.toml ota_dc --corner ff_hot``, with and without
+   ``--schematic``). The pfet threshold still moves with width at 5 to 10
+   um, so the return no longer matched its sink. Seven fingers of 5.5 um
+   give 0.602 V. The script now refuses a finger width that is not a
+   multiple of 0.01 um, because the generator centres each finger on the
+   5 nm grid.
 
 Figures not met yet
 -------------------

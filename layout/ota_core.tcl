@@ -32,8 +32,8 @@ set capacitors {
 }
 
 # Strips, bottom to top. Each is one generator call with fingers of width w, one
-# letter a finger. Letters come in pairs, so that the two fingers of a pair share
-# their drain and every pair boundary is a source.
+# letter a finger. Neighbouring fingers share a stripe of diffusion and every even
+# stripe is a source, so devices that share a strip take their fingers in pairs.
 #   strip   kind w      l     fingers                  letters
 set strips {
     output  nfet 10     1     NNNNNNNNNN               {N XM6}
@@ -43,7 +43,7 @@ set strips {
     load    nfet 1.5    2     33444433                 {3 XM3 4 XM4}
     pair_a  pfet 6.25   0.25  ddAAAABBBBBBBBAAAAdd     {d dummy A XM1 B XM2}
     pair_b  pfet 6.25   0.25  ddBBBBAAAAAAAABBBBdd     {d dummy A XM1 B XM2}
-    return  pfet 9.625  1     RRRR                     {R XMret}
+    return  pfet 5.5    1     RRRRRRR                  {R XMret}
     mirror  pfet 5      1     44TT4433TT5544TT44       {4 XMb4 T XM5 3 XMb3 5 XMb5}
     ibias   nfet 2.5    1     11222211                 {1 XMb1 2 XMb2}
     cascbias nfet 1.3   4     7                        {7 XMb7}
@@ -118,6 +118,10 @@ proc stripe_nets {fingers letters} {
 
 # each device's fingers must add up to its W
 foreach {strip kind width length fingers letters} $strips {
+    # the generator centres each finger, so an odd number of 5 nm steps would be rounded
+    if {abs($width * 100.0 - round($width * 100.0)) > 1e-6} {
+        fail "strip $strip has fingers of $width um, which is not a multiple of 0.01 um"
+    }
     foreach letter [split $fingers ""] {
         set name [dict get $letters $letter]
         if {[dict get $device $name kind] ne $kind || [dict get $device $name l] != $length} {
