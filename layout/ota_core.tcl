@@ -1,52 +1,87 @@
-# ota_core: bias mirrors and the two-stage Ahuja OTA, drawn from the kit's generators.
+# ota_core: bias lines and the two-stage Ahuja OTA, drawn from the kit's generators.
 # Run from the project root by `make layout`, which writes build/layout/ota_core.gds.
 
-# devices, sizes as in spice/bias.spice and spice/ota.spice
+# transistors, sizes as in spice/bias.spice and spice/ota.spice
 #   name    kind drain gate   source body  W      L
 set devices {
     XMb1    nfet ibias ibias  vss    vss   10     1
     XMb2    nfet vbp   ibias  vss    vss   10     1
-    XMb3    pfet vbp   vbp    vdd    vdd   10     1
-    XMb4    pfet vbn   vbp    vdd    vdd   40     1
-    XMb5    pfet vbc   vbp    vdd    vdd   10     1
-    XMb6    nfet vbn   vbn    vss    vss   10.8   2
-    XMb7    nfet vbc   vbc    vss    vss   1.3    4
-    XM5     pfet tail  vbp    vdd    vdd   30     1
-    XM1     pfet d1    inn    tail   tail  100    0.25
-    XM2     pfet n1    inp    tail   tail  100    0.25
-    XM3     nfet d1    d1     vss    vss   6      2
-    XM4     nfet n1    d1     vss    vss   6      2
-    XMret   pfet n1    vbp    vdd    vdd   38.5   1
-    XMc     nfet n1    vbc    xc     vss   20     0.5
-    XMsink  nfet xc    vbn    vss    vss   10.8   2
-    XM6     nfet out   n1     vss    vss   100    1
-    XM7     pfet out   vbp    vdd    vdd   200    1
+    XMb12   nfet vbod  ibias  vss    vss   20     1
+    XMb3    pfet vbp   vbp    vdd    vdd   20     1
+    XMb4    pfet vbnd  vbp    vdd    vdd   40     1
+    XMb5    pfet vbcd  vbp    vdd    vdd   20     1
+    XM5     pfet tail  vbt    vdd    vdd   320    1
+    XMb6    nfet vbnd  vbnd   sb6    vss   9.5    2
+    XMb9    nfet vbrd  vbnd   sb9    vss   9.5    2
+    XMsink  nfet xc    vbn    ss     vss   38     2
+    XMb8    pfet vbrd  vbrd   vdd    vdd   16.5   2
+    XMret   pfet n1    vbr    vdd    vdd   66     2
+    XMb7    nfet vbcd  vbcd   vbcs   vss   9.6    0.25
+    XMc     nfet n1    vbc    xc     vss   96     0.25
+    XMb11   pfet vbod  vbod   vdd    vdd   40     1
+    XM7     pfet out   vbo    vdd    vdd   400    1
+    XM1     pfet d1    inn    tail   tail  350    0.25
+    XM2     pfet n1    inp    tail   tail  350    0.25
     dummy   pfet tail  tail   tail   tail  -      0.25
+    XM3     nfet d1    d1     s3     vss   40     2
+    XM4     nfet n1    d1     s4     vss   40     2
+    XM6     nfet out   n1     vss    vss   100    1
+    XCn     nfet vss   vbn    vss    vss   20     20
+    XCc     nfet vss   vbc    vss    vss   20     20
+    XCr     pfet vdd   vbr    vdd    vdd   20     20
+    XCt     pfet vdd   vbt    vdd    vdd   20     20
+}
+
+# high-resistance poly, w = 0.35 um, drawn as units of equal length in series
+#   name    L    units  from   to
+set resistors {
+    XR3     1.5  1      s3     vss
+    XR4     1.5  1      s4     vss
+    XRsink  1    1      ss     vss
+    XRb6a   1    1      sb6    sb6b
+    XRb6b   1    1      sb6b   sb6c
+    XRb6c   1    1      sb6c   sb6d
+    XRb6d   1    1      sb6d   vss
+    XRb9a   1    1      sb9    sb9b
+    XRb9b   1    1      sb9b   sb9c
+    XRb9c   1    1      sb9c   sb9d
+    XRb9d   1    1      sb9d   vss
+    XRn     30   2      vbnd   vbn
+    XRr     30   2      vbrd   vbr
+    XRc     30   2      vbcd   vbc
+    XRt     30   2      vbp    vbt
+    XRb7    45   3      vbcs   vss
+    XRo     8    1      vbod   vbo
 }
 
 # MIM capacitors, top plate first as in the schematic
 #   name    W   L   top  bottom
 set capacitors {
-    XCc     18  18  xc   out
-    XCvbc   22  22  vbc  vss
+    XCc     40  40  xc   out
 }
 
-# Strips, bottom to top. Each is one generator call with fingers of width w, one
-# letter a finger. Neighbouring fingers share a stripe of diffusion and every even
-# stripe is a source, so devices that share a strip take their fingers in pairs.
-#   strip   kind w      l     fingers                  letters
+# Strips, bottom to top, one letter a finger or a resistor unit. A bar splits a
+# strip into separate generator calls, each with its own guard ring. Within a call
+# neighbouring fingers share a stripe of diffusion and every even stripe is a
+# source, so devices that share a call take their fingers in pairs.
+#   strip    kind w     l     fingers                                          letters
 set strips {
-    output  nfet 10     1     NNNNNNNNNN               {N XM6}
-    source  pfet 10     1     PPPPPPPPPPPPPPPPPPPP     {P XM7}
-    cascode nfet 5      0.5   CCCC                     {C XMc}
-    sink    nfet 2.7    2     66SSSS66                 {6 XMb6 S XMsink}
-    load    nfet 1.5    2     33444433                 {3 XM3 4 XM4}
-    pair_a  pfet 6.25   0.25  ddAAAABBBBBBBBAAAAdd     {d dummy A XM1 B XM2}
-    pair_b  pfet 6.25   0.25  ddBBBBAAAAAAAABBBBdd     {d dummy A XM1 B XM2}
-    return  pfet 5.5    1     RRRRRRR                  {R XMret}
-    mirror  pfet 5      1     44TT4433TT5544TT44       {4 XMb4 T XM5 3 XMb3 5 XMb5}
-    ibias   nfet 2.5    1     11222211                 {1 XMb1 2 XMb2}
-    cascbias nfet 1.3   4     7                        {7 XMb7}
+    source   pfet 10    1     PPPPPPPPPPPPPPPPPPPPbbbbPPPPPPPPPPPPPPPPPPPP     {P XM7 b XMb11}
+    output   nfet 10    1     NNNNNNNNNN                                       {N XM6}
+    cascode  nfet 4.8   0.25  CCCCCCCCCC|77|CCCCCCCCCC                         {C XMc 7 XMb7}
+    sink     nfet 4.75  2     SSSS|66|99|SSSS                                  {S XMsink 6 XMb6 9 XMb9}
+    units    res  0.35  1     6969S9696                                        {S XRsink 6 {XRb6a XRb6b XRb6c XRb6d} 9 {XRb9a XRb9b XRb9c XRb9d}}
+    load     nfet 10    2     33|4444|33                                       {3 XM3 4 XM4}
+    degen    res  0.35  1.5   34                                               {3 XR3 4 XR4}
+    pair_a   pfet 6.25  0.25  ddAAAAAAAAAAAAAABBBBBBBBBBBBBBBBBBBBBBBBBBBBAAAAAAAAAAAAAAdd {d dummy A XM1 B XM2}
+    pair_b   pfet 6.25  0.25  ddBBBBBBBBBBBBBBAAAAAAAAAAAAAAAAAAAAAAAAAAAABBBBBBBBBBBBBBdd {d dummy A XM1 B XM2}
+    return   pfet 5.5   2     RRRRRR|888|RRRRRR                                {R XMret 8 XMb8}
+    mirror   pfet 10    1     TTTTTTTT44TTTTTTTT3355TTTTTTTT44TTTTTTTT         {T XM5 3 XMb3 4 XMb4 5 XMb5}
+    ibias    nfet 5     1     BB1122BB                                         {B XMb12 1 XMb1 2 XMb2}
+    filter   res  0.35  15    nnrrcctt777                                      {n XRn r XRr c XRc t XRt 7 XRb7}
+    outline  res  0.35  8     o                                                {o XRo}
+    ncaps    nfet 20    20    nc                                               {n XCn c XCc}
+    pcaps    pfet 20    20    rt                                               {r XCr t XCt}
 }
 
 set ports {vdd vss ibias inp inn out}
@@ -58,6 +93,13 @@ set spine_pitch 1.0
 set spine_width 0.5
 set strip_gap 1.5
 set cap_gap 3.0
+
+# space between the calls of one strip: nwells abut, other rings keep apart
+set call_gap {pfet 0 nfet 0.5 res 0.5}
+
+# resistor units, and the generator's pitch for them
+set unit_pitch 0.83
+set res_end_offset 1.9
 
 # helpers, all in um on the 5 nm grid
 
@@ -87,27 +129,67 @@ proc fail {message} {
     exit 1
 }
 
-# device table
+# device tables
 foreach {name kind drain gate source body width length} $devices {
     dict set device $name [dict create kind $kind drain $drain gate $gate source $source \
         body $body w $width l $length fingers 0]
 }
 
-# Stripe j of a strip lies between fingers j-1 and j. An even finger has its source
+# Unit k of a resistor runs from node k to node k+1, where node 0 and the last
+# are its ends. A unit puts its first node on the side where that node already
+# is, so units in series meet on one side of their row.
+set side_of {}
+foreach {name length units from to} $resistors {
+    set nodes [list $from]
+    for {set k 1} {$k < $units} {incr k} { lappend nodes $name.$k }
+    lappend nodes $to
+    for {set k 0} {$k < $units} {incr k} {
+        set first [lindex $nodes $k]
+        set second [lindex $nodes [expr {$k + 1}]]
+        if {[dict exists $side_of $first] && [dict get $side_of $first] eq "top"} {
+            set ends [list $second $first]
+        } else {
+            set ends [list $first $second]
+        }
+        foreach net $ends side {bottom top} {
+            if {![dict exists $side_of $net]} { dict set side_of $net $side }
+        }
+        dict set unit $name.u$k [dict create kind res bottom [lindex $ends 0] top [lindex $ends 1] \
+            l [expr {double($length) / $units}] body vss drawn 0]
+    }
+    dict set resistor $name units $units
+}
+
+# letters name a device, or a list of resistors whose units are taken in turn
+proc take {letters letter} {
+    global unit resistor taken
+    set names [dict get $letters $letter]
+    foreach name $names {
+        if {![dict exists $resistor $name]} { return $names }
+        set k [expr {[dict exists $taken $name] ? [dict get $taken $name] : 0}]
+        if {$k < [dict get $resistor $name units]} {
+            dict set taken $name [expr {$k + 1}]
+            return $name.u$k
+        }
+    }
+    fail "letter $letter has no unit left"
+}
+
+# Stripe j of a call lies between fingers j-1 and j. An even finger has its source
 # on the left, an odd one on the right, as the generator alternates them.
-proc stripe_nets {fingers letters} {
+proc stripe_nets {names} {
     global device
     set nets {}
-    set count [string length $fingers]
+    set count [llength $names]
     for {set j 0} {$j <= $count} {incr j} {
         set net ""
         foreach finger [list [expr {$j - 1}] $j] {
             if {$finger < 0 || $finger >= $count} continue
-            set name [dict get $letters [string index $fingers $finger]]
+            set name [lindex $names $finger]
             set role [expr {($finger % 2 == 0) == ($finger == $j) ? "source" : "drain"}]
             set here [dict get $device $name $role]
             if {$net ne "" && $net ne $here} {
-                fail "stripe $j of $fingers joins $net and $here"
+                fail "stripe $j of $names joins $net and $here"
             }
             set net $here
         }
@@ -116,20 +198,33 @@ proc stripe_nets {fingers letters} {
     return $nets
 }
 
-# each device's fingers must add up to its W
+# each strip's calls, as lists of device or unit names, checked against the tables
+set taken {}
 foreach {strip kind width length fingers letters} $strips {
     # the generator centres each finger, so an odd number of 5 nm steps would be rounded
     if {abs($width * 100.0 - round($width * 100.0)) > 1e-6} {
         fail "strip $strip has fingers of $width um, which is not a multiple of 0.01 um"
     }
-    foreach letter [split $fingers ""] {
-        set name [dict get $letters $letter]
-        if {[dict get $device $name kind] ne $kind || [dict get $device $name l] != $length} {
-            fail "$name does not fit strip $strip"
+    set calls {}
+    foreach group [split $fingers |] {
+        set names {}
+        foreach letter [split $group ""] {
+            set name [take $letters $letter]
+            if {$kind eq "res"} {
+                if {abs([dict get $unit $name l] - $length) > 1e-6} { fail "$name does not fit strip $strip" }
+                dict set unit $name drawn 1
+            } else {
+                if {[dict get $device $name kind] ne $kind || [dict get $device $name l] != $length} {
+                    fail "$name does not fit strip $strip"
+                }
+                dict set device $name fingers [expr {[dict get $device $name fingers] + 1}]
+                dict set device $name finger_w $width
+            }
+            lappend names $name
         }
-        dict set device $name fingers [expr {[dict get $device $name fingers] + 1}]
-        dict set device $name finger_w $width
+        lappend calls $names
     }
+    dict set strip_calls $strip $calls
 }
 dict for {name values} $device {
     if {[dict get $values w] eq "-"} continue
@@ -138,8 +233,40 @@ dict for {name values} $device {
         fail "$name is drawn $drawn um wide against [dict get $values w] um"
     }
 }
+dict for {name values} $unit {
+    if {![dict get $values drawn]} { fail "$name is not drawn" }
+}
 
-# one cell for each strip and capacitor
+# the nets that each call of a strip touches
+proc call_nets {kind names} {
+    global device unit
+    if {$kind eq "res"} {
+        set nets {}
+        foreach name $names { lappend nets [dict get $unit $name top] [dict get $unit $name bottom] }
+        return $nets
+    }
+    set nets [stripe_nets $names]
+    foreach name $names { lappend nets [dict get $device $name gate] [dict get $device $name body] }
+    return $nets
+}
+
+# A net that stays within one strip and is no port needs no spine.
+set nets {}
+foreach {strip kind width length fingers letters} $strips {
+    set here {}
+    foreach names [dict get $strip_calls $strip] { lappend here {*}[call_nets $kind $names] }
+    if {$kind eq "res"} { lappend here vss }
+    foreach net [lsort -unique $here] { dict lappend strips_of $net $strip }
+}
+foreach {name width length top bottom} $capacitors {
+    dict lappend strips_of $top $name
+    dict lappend strips_of $bottom $name
+}
+dict for {net places} $strips_of {
+    if {[llength $places] > 1 || $net in $ports} { lappend nets $net }
+}
+
+# one cell for each call and capacitor
 proc draw_cell {cell generator parameters} {
     load $cell
     box 0 0 0 0
@@ -152,23 +279,25 @@ proc draw_cell {cell generator parameters} {
 }
 
 foreach {strip kind width length fingers letters} $strips {
-    set nf [string length $fingers]
-    dict set bounds $strip [draw_cell ota_core_$strip sky130_fd_pr__${kind}_01v8 \
-        [list w $width l $length nf $nf guard 1 viagl 100 viagr 100]]
+    set index 0
+    foreach names [dict get $strip_calls $strip] {
+        set count [llength $names]
+        if {$kind eq "res"} {
+            set generator sky130_fd_pr__res_high_po_0p35
+            set parameters [list l $length nx $count guard 1 viagl 100 viagr 100]
+        } else {
+            set generator sky130_fd_pr__${kind}_01v8
+            set parameters [list w $width l $length nf $count guard 1 viagl 100 viagr 100]
+        }
+        dict set bounds $strip.$index [draw_cell ota_core_${strip}_$index $generator $parameters]
+        incr index
+    }
 }
 foreach {name width length top bottom} $capacitors {
     dict set bounds $name [draw_cell ota_core_$name sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
 }
 
-# spines: one vertical metal3 line for each net, left of the strips
-set nets {}
-foreach {name kind drain gate source body width length} $devices {
-    lappend nets $drain $gate $source $body
-}
-foreach {name width length top bottom} $capacitors {
-    lappend nets $top $bottom
-}
-set nets [lsort -unique $nets]
+# spines: one vertical metal3 line for each net that leaves its strip, left of the strips
 set index 0
 foreach net $nets {
     dict set spine $net [expr {$index * $spine_pitch + $spine_width / 2.0}]
@@ -181,7 +310,8 @@ load ota_core
 
 # getcell lines up the generator's fixed box, not the drawing, with the box, so
 # the drawing is moved to the box's corner afterwards
-proc place {cell} {
+proc place {cell x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     set corner [lrange [box values] 0 1]
     getcell $cell
     set drawn [lrange [select bbox] 0 1]
@@ -192,99 +322,120 @@ proc place {cell} {
     return [list [expr {[lindex $drawn 0] * 0.005}] [expr {[lindex $drawn 1] * 0.005}]]
 }
 
-# A track is a horizontal metal2 line from its net's spine to x_end, with its via2
-# on the spine.
-proc track {net y x_end} {
+# A track is a horizontal metal2 line at y, with a via1 at each x in xs. It starts
+# at its net's spine, with a via2 there, or for a net with no spine at its first via.
+proc track {net y xs} {
     global spine reach track_width
-    set x [dict get $spine $net]
-    paint_box metal2 [expr {$x - 0.2}] [expr {$y - $track_width / 2.0}] $x_end [expr {$y + $track_width / 2.0}]
-    via via2 $x $y
-    lassign [dict get $reach $net] low high
-    dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    set xs [lsort -real $xs]
+    set x_end [expr {[lindex $xs end] + 0.2}]
+    if {[dict exists $spine $net]} {
+        set x [dict get $spine $net]
+        paint_box metal2 [expr {$x - 0.2}] [expr {$y - $track_width / 2.0}] $x_end [expr {$y + $track_width / 2.0}]
+        via via2 $x $y
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        paint_box metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $track_width / 2.0}] $x_end [expr {$y + $track_width / 2.0}]
+    }
+    foreach x $xs { via via1 $x $y }
 }
 
-# strips
+# Connections are gathered as {net x} for the tracks across the diffusion and as
+# {net x inner_y} for those above and below the guard ring, which are reached by
+# a metal1 stub from inner_y.
 set y_next 0.0
 set right_edge 0.0
-set gate_below_previous 0
 foreach {strip kind width length fingers letters} $strips {
-    lassign [dict get $bounds $strip] bx1 by1 bx2 by2
-    set nf [string length $fingers]
-    set pitch [expr {$length + 0.29}]
-    set interleaved [expr {$length < 0.26}]
+    set calls [dict get $strip_calls $strip]
 
-    set gates_top {}
-    set gates_bottom {}
-    for {set i 0} {$i < $nf} {incr i} {
-        set gate [dict get $device [dict get $letters [string index $fingers $i]] gate]
-        if {$interleaved && $i % 2 == 0} {
-            lappend gates_bottom $gate
+    # the calls side by side, each centred on cx, the strip's centre line at cy = 0 for now
+    set across {}
+    set above {}
+    set below {}
+    set x $strip_left
+    set index 0
+    set origins {}
+    foreach names $calls {
+        lassign [dict get $bounds $strip.$index] bx1 by1 bx2 by2
+        lappend origins $x
+        set cx [expr {$x - $bx1}]
+        set count [llength $names]
+        set x [expr {$x + $bx2 - $bx1 + [dict get $call_gap $kind]}]
+
+        if {$kind eq "res"} {
+            set ends [expr {($length - 0.16) / 2.0 + $res_end_offset}]
+            for {set i 0} {$i < $count} {incr i} {
+                set name [lindex $names $i]
+                set ux [expr {$cx + ($i - ($count - 1) / 2.0) * $unit_pitch}]
+                lappend above [list [dict get $unit $name top] $ux $ends]
+                lappend below [list [dict get $unit $name bottom] $ux [expr {-$ends}]]
+            }
+            lappend across [list vss [expr {$cx + $bx1 + 0.265}]]
         } else {
-            lappend gates_top $gate
+            set pitch [expr {$length + 0.29}]
+            set j 0
+            foreach net [stripe_nets $names] {
+                lappend across [list $net [expr {$cx + ($j - $count / 2.0) * $pitch}]]
+                incr j
+            }
+            lappend across [list [dict get $device [lindex $names 0] body] [expr {$cx + $bx1 + 0.265}]]
+
+            set pad [expr {$width / 2.0 + ($kind eq "nfet" ? 0.16 : 0.205) + 0.06}]
+            for {set i 0} {$i < $count} {incr i} {
+                set gate [dict get $device [lindex $names $i] gate]
+                set gx [expr {$cx + ($i - ($count - 1) / 2.0) * $pitch}]
+                if {$length < 0.26 && $i % 2 == 0} {
+                    lappend below [list $gate $gx [expr {-$pad}]]
+                } else {
+                    lappend above [list $gate $gx $pad]
+                }
+            }
         }
+        incr index
     }
-    set gates_top [lsort -unique $gates_top]
-    set gates_bottom [lsort -unique $gates_bottom]
+    set right_edge [expr {max($right_edge, $x)}]
 
-    # place the strip
-    set y0 [expr {$y_next + [llength $gates_bottom] * $track_pitch + $strip_gap}]
-    box [grid $strip_left]um [grid $y0]um [grid $strip_left]um [grid $y0]um
-    lassign [place ota_core_$strip] x y
-    set cx [expr {$x - $bx1}]
-    set cy [expr {$y - $by1}]
-    set top [expr {$cy + $by2}]
-    set bottom [expr {$cy + $by1}]
-    set right_edge [expr {max($right_edge, $cx + $bx2)}]
-    set y_next [expr {$top + [llength $gates_top] * $track_pitch}]
-    dict set placed $strip [list [expr {$cx + $bx1}] $bottom [expr {$cx + $bx2}] $top]
+    # room for the tracks below, then the calls placed
+    set below_nets [lsort -unique [lmap item $below { lindex $item 0 }]]
+    set above_nets [lsort -unique [lmap item $above { lindex $item 0 }]]
+    lassign [dict get $bounds $strip.0] bx1 by1 bx2 by2
+    set bottom [expr {$y_next + [llength $below_nets] * $track_pitch + $strip_gap}]
+    set index 0
+    foreach origin $origins {
+        lassign [place ota_core_${strip}_$index $origin $bottom] x0 y0
+        if {abs($x0 - $origin) > 0.003 || abs($y0 - $bottom) > 0.003} {
+            fail "call $index of strip $strip landed at $x0 $y0"
+        }
+        incr index
+    }
+    set cy [expr {$bottom - $by1}]
+    set top [expr {$bottom + $by2 - $by1}]
+    set y_next [expr {$top + [llength $above_nets] * $track_pitch}]
 
-    # source and drain tracks across the diffusion, the body's among them
-    set stripes [stripe_nets $fingers $letters]
-    set body [dict get $device [dict get $letters [string index $fingers 0]] body]
-    set sd_nets [lsort -unique [concat $stripes [list $body]]]
-    set count [llength $sd_nets]
-    if {($count - 1) * $track_pitch + 0.36 > $width} {
+    # tracks across the diffusion, the body's among them
+    set across_nets [lsort -unique [lmap item $across { lindex $item 0 }]]
+    set count [llength $across_nets]
+    if {$kind ne "res" && ($count - 1) * $track_pitch + 0.36 > $width} {
         fail "strip $strip has no room for $count tracks"
     }
-    set x_last [expr {$cx + ($nf / 2.0) * $pitch + 0.2}]
-    foreach net $sd_nets {
-        set k [lsearch $sd_nets $net]
-        set y [expr {$cy + ($k - ($count - 1) / 2.0) * $track_pitch}]
-        track $net $y $x_last
-        set j 0
-        foreach stripe $stripes {
-            if {$stripe eq $net} {
-                via via1 [expr {$cx + ($j - $nf / 2.0) * $pitch}] $y
-            }
-            incr j
-        }
-        if {$net eq $body} {
-            via via1 [expr {$cx + $bx1 + 0.265}] $y
-        }
+    foreach net $across_nets {
+        set y [expr {$cy + ([lsearch $across_nets $net] - ($count - 1) / 2.0) * $track_pitch}]
+        track $net $y [lmap item [lsearch -all -inline -index 0 $across $net] { lindex $item 1 }]
     }
 
-    # gate tracks outside the guard ring, reached by a metal1 stub from each pad
-    set pad [expr {$kind eq "nfet" ? 0.16 : 0.205}]
-    for {set i 0} {$i < $nf} {incr i} {
-        set gate [dict get $device [dict get $letters [string index $fingers $i]] gate]
-        set x [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
-        if {$interleaved && $i % 2 == 0} {
-            set k [lsearch $gates_bottom $gate]
-            set y [expr {$bottom - ($k + 0.5) * $track_pitch}]
-            paint_box metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$cy - $width / 2.0 - $pad - 0.06}]
-        } else {
-            set k [lsearch $gates_top $gate]
-            set y [expr {$top + ($k + 0.5) * $track_pitch}]
-            paint_box metal1 [expr {$x - 0.115}] [expr {$cy + $width / 2.0 + $pad + 0.06}] [expr {$x + 0.115}] $y
+    # stubs and tracks outside the guard ring
+    foreach side {above below} sign {1 -1} edge [list $top $bottom] {
+        set side_nets [set ${side}_nets]
+        foreach item [set $side] {
+            lassign $item net sx inner
+            set y [expr {$edge + $sign * ([lsearch $side_nets $net] + 0.5) * $track_pitch}]
+            paint_box metal1 [expr {$sx - 0.115}] [expr {min($y, $cy + $inner)}] \
+                [expr {$sx + 0.115}] [expr {max($y, $cy + $inner)}]
         }
-        via via1 $x $y
-    }
-    set x_last [expr {$cx + (($nf - 1) / 2.0) * $pitch + 0.2}]
-    foreach gate $gates_top {
-        track $gate [expr {$top + ([lsearch $gates_top $gate] + 0.5) * $track_pitch}] $x_last
-    }
-    foreach gate $gates_bottom {
-        track $gate [expr {$bottom - ([lsearch $gates_bottom $gate] + 0.5) * $track_pitch}] $x_last
+        foreach net $side_nets {
+            set y [expr {$edge + $sign * ([lsearch $side_nets $net] + 0.5) * $track_pitch}]
+            track $net $y [lmap item [lsearch -all -inline -index 0 [set $side] $net] { lindex $item 1 }]
+        }
     }
 }
 
@@ -294,8 +445,7 @@ set x_cap [expr {$right_edge + $cap_gap}]
 set y_cap 1.5
 foreach {name width length top_net bottom_net} $capacitors {
     lassign [dict get $bounds $name] bx1 by1 bx2 by2
-    box [grid $x_cap]um [grid $y_cap]um [grid $x_cap]um [grid $y_cap]um
-    lassign [place ota_core_$name] x y
+    lassign [place ota_core_$name $x_cap $y_cap] x y
     set cx [expr {$x - $bx1}]
     set cy [expr {$y - $by1}]
 
