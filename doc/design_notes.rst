@@ -196,22 +196,80 @@ Reset hazard measured against two strobes
 Layout of the integrator amplifier
 ----------------------------------
 
-ota_core is drawn by layout/ota_core.tcl (``make layout``). Each row of
-devices is one call of the kit's generator, and the script wires the fingers
-to their nets by straight metal2 tracks and metal3 spines. Its estimated wire
-loads are gone from the schematic, and every bench now simulates the
-extracted netlist, which carries 548 fF of wiring capacitance
-(``signoff run signoff/ota_core.toml``). On the extracted core the reset
-phase margin is 60.3, 61.8 and 59.0 degrees at tt, ss_cold and ff_hot
-(``signoff sim signoff/rioneuron.toml loop --corner C``), against 62.8
-degrees at ff_hot on the schematic with its estimated wire loads.
+ota_core is drawn by layout/ota_core.tcl (``make layout``) and measures
+130.3 x 242.8 um. Tables at the top of the script list the transistors, the
+poly resistors, the MIM capacitor and the strips, bottom to top. A strip is
+one row of fingers or resistor units, drawn by one or more calls of the kit's
+generators, each call with its own guard ring. The script wires every finger
+and resistor end to its net by straight metal2 tracks and one metal3 spine
+for each net that leaves its strip. Nets that stay inside one strip, such as
+the joints of a resistor drawn in units, get a local track and no spine.
+
+Matching is drawn as follows. The input pair is a cross-quad of 6.25 um
+fingers with dummies at both ends of each row. Devices with a common source
+share one call and take their fingers in pairs: XM7 with its replica XMb11
+(10 um fingers), the mirror family XMb3, XMb4, XMb5 and the tail XM5 (10 um),
+and XMb1, XMb2 and XMb12 (5 um). Devices with different sources cannot share
+diffusion, so their calls sit side by side in one strip: XM3 and XM4 as
+ABBA in 10 um fingers, the Ahuja sink between its replicas XMb6 and XMb9
+(4.75 um, all L = 2 um), XMret around XMb8 (5.5 um) and XMc around XMb7
+(4.8 um). The nine 1 um resistor units of the sink and its replicas lie in
+one row, interleaved with XRsink in the middle, and XR3 and XR4 lie side by
+side. The filter resistors are drawn as 15 um units in series (two for
+XRn, XRr, XRc and XRt, three for XRb7), and XRo as one 8 um unit.
+
+The estimated wire loads are gone from the schematic and every bench
+simulates the extracted netlist, which carries 1632 fF of wiring
+capacitance (``signoff run signoff/ota_core.toml``). Most of it is in long
+spines and lies on the supplies and bias lines. On the signal nodes the
+largest terms are 142 fF from xc to out along Cc's wiring (4% of Cc),
+61 and 55 fF from tail to n1 and d1, and 15 fF from n1 to xc. The figures
+below are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted layout
+     - Schematic
+   * - DC gain (ota_dc, gain_db)
+     - ff_hot
+     - 65.7 dB
+     - 64.2 dB
+   * - Reset phase margin (loop, pm_reset_deg)
+     - ss_cold
+     - 67.4 deg
+     - 68.3 deg
+   * - Reset phase margin (loop, pm_reset_deg)
+     - ff_hot
+     - 64.1 deg
+     - 65.9 deg
+   * - Reset sample on Caz (noise, caz_sample_uv)
+     - ff_hot
+     - 92.1 uV
+     - 93.8 uV
+   * - Settling (settle, settle_ns)
+     - ss_cold
+     - 65.3 ns
+     - 64.7 ns
+
+Each extracted figure is from ``signoff sim signoff/rioneuron.toml BENCH
+--corner C``. The DC gain row of ``signoff run signoff/ota_core.toml`` gives
+68.8, 70.5 and 65.7 dB at tt, ss_cold and ff_hot. The 16-cycle noise
+estimate is 1.26 mV at ff_hot (noise bench) against 1.4 mV.
 
 .. figure:: ota_core_layout.png
    :width: 60%
 
-   ota_core as drawn (68.3 x 106.8 um), rendered by ``make layout-png``. The
-   output stage and Cc are at the bottom, the cross-quad input pair in the
-   middle and the bias mirrors at the top, with the spines on the left.
+   ota_core as drawn (130.3 x 242.8 um), rendered by ``make layout-png``.
+   From the bottom: the output stage, the cascode, the Ahuja sink and its
+   resistor units, the mirror load, the cross-quad input pair, the Ahuja
+   return, the current mirrors, then the filter resistors and the four MOS
+   filter capacitors. Cc is on the right and the spines are on the left.
+
+The notes below are failures met while the layout was drawn, in the order
+they were found.
 
 Gates open and the pair's drains on the tail
    The first extraction (``signoff extract signoff/ota_core.toml
@@ -237,6 +295,36 @@ Offset of 19 mV from the fingers of the Ahuja return
    give 0.602 V. The script now refuses a finger width that is not a
    multiple of 0.01 um, because the generator centres each finger on the
    5 nm grid.
+
+Resistor units of the sink replicas left open
+   The first extraction of the redrawn core (``signoff extract
+   signoff/ota_core.toml ota_core``) found 17 resistors against 11 in the
+   schematic, with the ends of the XRb6 and XRb9 units on nets of their
+   own. The script put the first node of every unit at the bottom of its
+   row. XRb6a to XRb6d are four resistors of one unit each in series, so
+   each joint fell at the top of one unit and the bottom of the next, and a
+   local track serves one side only. A unit now puts its first node on the
+   side where that node already is, and the match passes.
+
+Filter resistors 0.16 um short
+   The same extraction listed the filter units as l = 14.84 um and the sink
+   units as 0.84 um. The kit's generator takes the schematic length and
+   subtracts the 0.16 um that extraction adds back at the contacts, and the
+   script had subtracted it once more. LVS does not compare resistor
+   bodies, so only the netlist showed it. The script now passes the
+   schematic length.
+
+Resistors simulated with the fixed-width model
+   Magic extracts every 0.35 um unit as sky130_fd_pr__res_high_po_0p35,
+   while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. The
+   match accepts both, but the kit's two models disagree. In a scratch deck
+   at tt the fixed-width model gives 2.07 kohm for l = 1 um against 1.93,
+   2.56 against 2.42 kohm for 1.5 um, and 34.7 kohm for two 15 um units in
+   series against 30.1 kohm for one 30 um resistor. Every unit of a
+   matched group uses the same model, so the sink and mirror ratios hold.
+   The filter corners fall by about 15%, and XRb7 (three units) is near
+   52 kohm, so the 10 uA of the cascode replica puts xc about 70 mV above
+   the schematic's 0.45 V at tt. The extracted figures above include this.
 
 Figures not met yet
 -------------------

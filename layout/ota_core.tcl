@@ -97,7 +97,8 @@ set cap_gap 3.0
 # space between the calls of one strip: nwells abut, other rings keep apart
 set call_gap {pfet 0 nfet 0.5 res 0.5}
 
-# resistor units, and the generator's pitch for them
+# The resistor generator places its units 0.83 um apart. Each end's metal1 runs
+# from 0.03 to 2.13 um beyond the body, so a stub starts 1.9 um out.
 set unit_pitch 0.83
 set res_end_offset 1.9
 
@@ -348,7 +349,7 @@ set right_edge 0.0
 foreach {strip kind width length fingers letters} $strips {
     set calls [dict get $strip_calls $strip]
 
-    # the calls side by side, each centred on cx, the strip's centre line at cy = 0 for now
+    # calls side by side, connections gathered with the strip's centre line at 0
     set across {}
     set above {}
     set below {}
