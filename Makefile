@@ -1,15 +1,19 @@
 # rioneuron build and run targets
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD  := build
 COSIM  := $(BUILD)/cosim
+LAYOUT := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rioneuron.toml
+CONFIGS := signoff/ota_core.toml $(CONFIG)
 PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 
-.PHONY: all cosim pattern crossings test clean
+.PHONY: all cosim layout layout-png pattern crossings test clean
 
-all: cosim
+all: cosim layout
 
 # Python requirements, installed once per build tree. No pip cache, so an
 # empty or missing HOME is fine.
@@ -26,6 +30,18 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 	cat $^ > $(COSIM)/neuron_ctrl_cosim.v
 	cd $(COSIM) && ngspice vlnggen neuron_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -s $@
+
+# ota_core drawn by Magic from the kit's device generators
+layout: $(LAYOUT)/ota_core.gds
+
+$(LAYOUT)/ota_core.gds: layout/ota_core.tcl
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl > $(LAYOUT)/ota_core.log 2>&1 || (cat $(LAYOUT)/ota_core.log; exit 1)
+	test -s $@
+
+# picture of the layout for the design notes, with KLayout's Python module
+layout-png: layout
+	$(PYTHON_EXE) layout/ota_core_png.py
 
 # 100-cycle pattern at the typical corner, fires against the ideal and a membrane plot
 pattern: all $(PYDEPS)
@@ -46,7 +62,7 @@ crossings: all $(PYDEPS)
 
 test: all $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

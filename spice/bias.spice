@@ -51,11 +51,4 @@ XMb12 vbod ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 XMb11 vbod vbod vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ XM7 / 10
 XRo vbod vbo vss sky130_fd_pr__res_high_po w=0.35 l=8 $ with XM7's gate, a corner near 6 MHz, short next to a cycle
 
-* wire loads (estimates)
-cw_vbn vbn vss 5f
-cw_vbr vbr vss 5f
-cw_vbo vbo vss 10f
-cw_vbt vbt vss 5f
-cw_vbc vbc vss 5f
-
 .ends bias

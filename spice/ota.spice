@@ -32,12 +32,4 @@ XCc xc out sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF
 XM6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ vdsat 0.13 V for vmem at 0.34 V
 XM7 out vbo vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 $ 200 uA
 
-* wire loads (estimates)
-cw_tail tail vss 10f
-cw_d1 d1 vss 5f
-cw_n1 n1 vss 8f
-cw_xc xc vss 5f
-cw_out out vss 8f
-cw_cc_bottom out vss 15f
-
 .ends ota
