@@ -382,17 +382,17 @@ Filter resistors 0.16 um short
    bodies, so only the netlist showed it. The script now passes the
    schematic length.
 
-Resistors simulated with the fixed-width model
+Filter resistors drawn in units
    Magic extracts every 0.35 um unit as sky130_fd_pr__res_high_po_0p35,
-   while the schematic uses sky130_fd_pr__res_high_po with w = 0.35. The
-   match accepts both, but the kit's two models disagree. In a scratch deck
-   at tt the fixed-width model gives 2.07 kohm for l = 1 um against 1.93,
-   2.56 against 2.42 kohm for 1.5 um, and 34.7 kohm for two 15 um units in
-   series against 30.1 kohm for one 30 um resistor. Every unit of a
-   matched group uses the same model, so the sink and mirror ratios hold.
-   The filter corners fall by about 15%, and XRb7 (three units) is near
-   52 kohm, so the 10 uA of the cascode replica puts xc about 70 mV above
-   the schematic's 0.45 V at tt. The extracted figures above include this.
+   which the kit defines as sky130_fd_pr__res_high_po at w = 0.35, so a unit
+   simulates exactly as in the schematic (1.96 kohm for l = 1 um either
+   way, scratch deck at tt). A long resistor drawn as 15 um units in series
+   has a contact head for each unit and comes out 3 to 4% above the single
+   resistor of the schematic: 31.8 against 30.8 kohm for XRn, XRr, XRc and
+   XRt, and 47.7 against 45.7 kohm for XRb7. The filter corners move by the
+   same amount and xc sits about 20 mV higher on the extracted core. Every
+   unit of a matched group is drawn alike, so the sink and mirror ratios
+   hold. The extracted figures above include this.
 
 Figures not met yet
 -------------------

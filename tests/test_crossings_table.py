@@ -188,3 +188,12 @@ def test_document_without_markers_fails(project):
     document.write_text("Crossings\n=========\n")
     assert run_table(project) == 1
     assert document.read_text() == "Crossings\n=========\n"
+
+
+def test_drawn_cells_named_in_the_caption(tmp_path):
+    schematic = tmp_path / "schematic.toml"
+    schematic.write_text(CONFIG)
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text(CONFIG + '\n[[cell]]\nname = "ota_core"\nlayout = "build/layout/{cell}.gds"\n')
+    assert crossings_table.drawn_cells(schematic) == []
+    assert crossings_table.drawn_cells(drawn) == ["ota_core"]
