@@ -121,10 +121,17 @@ membrane plot to doc/membrane_tt.png:
 
     make pattern
 
-The tests build everything from source, run the unit tests and then the whole
-sign-off; this is what CI runs:
+The tests build everything from source (the controller for d_cosim and the
+layout of ota_core), run the unit tests and then the whole sign-off of both
+configurations, signoff/ota_core.toml (the drawn amplifier alone) and
+signoff/rioneuron.toml (the neuron); this is what CI runs:
 
     make test
+
+`make layout` draws ota_core into build/layout/ with Magic, and `make
+layout-png` renders doc/ota_core_layout.png. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, outside
+CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 
 ## Layout of the repository
 
@@ -133,7 +140,9 @@ sign-off; this is what CI runs:
 | spice/ | one hand-written subcircuit a block, and the neuron top |
 | benches/ | ngspice decks, one a bench, and the whole-neuron fixture |
 | rtl/ | the controller and its d_cosim wrapper |
+| layout/ | the Magic script that draws ota_core, and its picture script |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | rioneuron/ | measurement code, pattern generator, trim bench |
 | tests/ | unit tests; tests/cases/ holds the generated patterns, tests/faults/ the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
