@@ -20,8 +20,8 @@ set devices {
     XMc     nfet n1    vbc    xc     vss   96     0.25
     XMb11   pfet vbod  vbod   vdd    vdd   40     1
     XM7     pfet out   vbo    vdd    vdd   400    1
-    XM1     pfet d1    inn    tail   tail  350    0.25
-    XM2     pfet n1    inp    tail   tail  350    0.25
+    XM1     pfet d1    inn    tail   tail  360    0.25
+    XM2     pfet n1    inp    tail   tail  360    0.25
     dummy   pfet tail  tail   tail   tail  -      0.25
     XM3     nfet d1    d1     s3     vss   40     2
     XM4     nfet n1    d1     s4     vss   40     2
@@ -66,15 +66,15 @@ set capacitors {
 # source, so devices that share a call take their fingers in pairs.
 #   strip    kind w     l     fingers                                          letters
 set strips {
-    source   pfet 10    1     PPPPPPPPPPPPPPPPPPPPbbbbPPPPPPPPPPPPPPPPPPPP     {P XM7 b XMb11}
+    source   pfet 20    1     PPPPPPPPPPbbPPPPPPPPPP                           {P XM7 b XMb11}
     output   nfet 10    1     NNNNNNNNNN                                       {N XM6}
     cascode  nfet 4.8   0.25  CCCCCCCCCC|77|CCCCCCCCCC                         {C XMc 7 XMb7}
     sink     nfet 4.75  2     SSSS|66|99|SSSS                                  {S XMsink 6 XMb6 9 XMb9}
     units    res  0.35  1     6969S9696                                        {S XRsink 6 {XRb6a XRb6b XRb6c XRb6d} 9 {XRb9a XRb9b XRb9c XRb9d}}
     load     nfet 10    2     33|4444|33                                       {3 XM3 4 XM4}
     degen    res  0.35  1.5   34                                               {3 XR3 4 XR4}
-    pair_a   pfet 6.25  0.25  ddAAAAAAAAAAAAAABBBBBBBBBBBBBBBBBBBBBBBBBBBBAAAAAAAAAAAAAAdd {d dummy A XM1 B XM2}
-    pair_b   pfet 6.25  0.25  ddBBBBBBBBBBBBBBAAAAAAAAAAAAAAAAAAAAAAAAAAAABBBBBBBBBBBBBBdd {d dummy A XM1 B XM2}
+    pair_a   pfet 15    0.25  ddAAAAAABBBBBBBBBBBBAAAAAAdd                     {d dummy A XM1 B XM2}
+    pair_b   pfet 15    0.25  ddBBBBBBAAAAAAAAAAAABBBBBBdd                     {d dummy A XM1 B XM2}
     return   pfet 5.5   2     RRRRRR|888|RRRRRR                                {R XMret 8 XMb8}
     mirror   pfet 10    1     TTTTTTTT44TTTTTTTT3355TTTTTTTT44TTTTTTTT         {T XM5 3 XMb3 4 XMb4 5 XMb5}
     ibias    nfet 5     1     BB1122BB                                         {B XMb12 1 XMb1 2 XMb2}

@@ -9,8 +9,8 @@
 
 * input stage
 XM5 tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 160 uA, 70 mV spare at ss_cold
-XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=350 l=0.25 ad=101.5 as=101.5 pd=700.58 ps=700.58 $ weak inversion, gm 1.2 mS
-XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=350 l=0.25 ad=101.5 as=101.5 pd=700.58 ps=700.58 $ bodies on tail, no body effect
+XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.25 ad=104.4 as=104.4 pd=720.58 ps=720.58 $ weak inversion, gm 1.2 mS
+XM2 n1 inp tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.25 ad=104.4 as=104.4 pd=720.58 ps=720.58 $ bodies on tail, no body effect
 XM3 d1 d1 s3 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM4 n1 d1 s4 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XR3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ 0.15 V, halves the load's noise current
