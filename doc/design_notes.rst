@@ -265,7 +265,7 @@ Layout of the integrator amplifier
 ----------------------------------
 
 ota_core is drawn by layout/ota_core.tcl (``make layout``) and measures
-130.3 x 242.8 um. Tables at the top of the script list the transistors, the
+125.2 x 270.3 um. Tables at the top of the script list the transistors, the
 poly resistors, the MIM capacitor and the strips, bottom to top. A strip is
 one row of fingers or resistor units, drawn by one or more calls of the kit's
 generators, each call with its own guard ring. The script wires every finger
@@ -273,10 +273,10 @@ and resistor end to its net by straight metal2 tracks and one metal3 spine
 for each net that leaves its strip. Nets that stay inside one strip, such as
 the joints of a resistor drawn in units, get a local track and no spine.
 
-Matching is drawn as follows. The input pair is a cross-quad of 6.25 um
-fingers with dummies at both ends of each row. Devices with a common source
-share one call and take their fingers in pairs: XM7 with its replica XMb11
-(10 um fingers), the mirror family XMb3, XMb4, XMb5 and the tail XM5 (10 um),
+Matching is drawn as follows. The input pair is a cross-quad of 15 um
+fingers (AABBBBAA in runs of six, two rows) with dummies at both ends of each
+row. Devices with a common source share one call and take their fingers in
+pairs: XM7 with its replica XMb11 (20 um fingers), the mirror family XMb3, XMb4, XMb5 and the tail XM5 (10 um),
 and XMb1, XMb2 and XMb12 (5 um). Devices with different sources cannot share
 diffusion, so their calls sit side by side in one strip: XM3 and XM4 as
 ABBA in 10 um fingers, the Ahuja sink between its replicas XMb6 and XMb9
@@ -287,12 +287,18 @@ side. The filter resistors are drawn as 15 um units in series (two for
 XRn, XRr, XRc and XRt, three for XRb7), and XRo as one 8 um unit.
 
 The estimated wire loads are gone from the schematic and every bench
-simulates the extracted netlist, which carries 1632 fF of wiring
-capacitance (``signoff run signoff/ota_core.toml``). Most of it is in long
+simulates the extracted netlist. Most of its wiring capacitance is in long
 spines and lies on the supplies and bias lines. On the signal nodes the
-largest terms are 142 fF from xc to out along Cc's wiring (4% of Cc),
-61 and 55 fF from tail to n1 and d1, and 15 fF from n1 to xc. The figures
-below are from the extracted core.
+largest terms of the first drawing were 142 fF from xc to out along Cc's
+wiring (4% of Cc), 61 and 55 fF from tail to n1 and d1, and 15 fF from n1
+to xc. The extracted netlist has one transistor a finger, so the finger
+count sets the simulation time of every whole-neuron bench. The pair was
+first drawn in 6.25 um fingers and XM7 in 10 um ones, 283 transistors in
+all, and a whole ``bash .ci/run`` took 33.5 minutes on 8 cores. Fingers of
+15 um for the pair (which is 360 um wide, for whole fingers) and 20 um for
+XM7 and XMb11 give 197 transistors. The figures below are from the
+extracted core and from the schematic without wire loads
+(``--schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -303,15 +309,15 @@ below are from the extracted core.
      - Schematic
    * - DC gain (ota_dc, gain_db)
      - ff_hot
-     - 65.7 dB
+     - 64.0 dB
      - 64.2 dB
    * - Reset phase margin (loop, pm_reset_deg)
      - ss_cold
-     - 67.4 deg
+     - 67.6 deg
      - 68.3 deg
    * - Reset phase margin (loop, pm_reset_deg)
      - ff_hot
-     - 64.1 deg
+     - 65.2 deg
      - 65.9 deg
    * - Reset sample on Caz (noise, caz_sample_uv)
      - ff_hot
@@ -319,8 +325,8 @@ below are from the extracted core.
      - 93.8 uV
    * - Settling (settle, settle_ns)
      - ss_cold
-     - 65.3 ns
-     - 64.7 ns
+     - 66.0 ns
+     - 65.0 ns
 
 Each extracted figure is from ``signoff sim signoff/rioneuron.toml BENCH
 --corner C``. The DC gain row of ``signoff run signoff/ota_core.toml`` gives
@@ -330,7 +336,7 @@ estimate is 1.26 mV at ff_hot (noise bench) against 1.4 mV.
 .. figure:: ota_core_layout.png
    :width: 60%
 
-   ota_core as drawn (130.3 x 242.8 um), rendered by ``make layout-png``.
+   ota_core as drawn (125.2 x 270.3 um), rendered by ``make layout-png``.
    From the bottom: the output stage, the cascode, the Ahuja sink and its
    resistor units, the mirror load, the cross-quad input pair, the Ahuja
    return, the current mirrors, then the filter resistors and the four MOS
