@@ -73,7 +73,9 @@ Reset sample on Caz of 310 uV
    from 3 to 5 um to keep the reset phase margin (62 degrees at worst
    instead of 52). 72.6 uV at tt, 58.0 at ss_cold and 93.9 at ff_hot,
    against the 100 uV budget, with the 16-cycle estimate at 1.02, 0.84 and
-   1.29 mV against 1.4 mV.
+   1.29 mV against 1.4 mV. On the drawn and extracted core the CI run
+   (``bash .ci/run`` on commit 76e1b3b) gives 71.4, 57.1 and 92.1 uV and
+   0.99, 0.82 and 1.26 mV.
 
    These failures were met on the way and mended:
 
@@ -330,8 +332,9 @@ extracted core and from the schematic without wire loads
 
 Each extracted figure is from ``signoff sim signoff/rioneuron.toml BENCH
 --corner C``. The DC gain row of ``signoff run signoff/ota_core.toml`` gives
-68.8, 70.5 and 65.7 dB at tt, ss_cold and ff_hot. The 16-cycle noise
-estimate is 1.26 mV at ff_hot (noise bench) against 1.4 mV.
+68.0, 70.2 and 64.0 dB at tt, ss_cold and ff_hot (``bash .ci/run`` on commit
+76e1b3b). The 16-cycle noise estimate is 1.26 mV at ff_hot (noise bench)
+against 1.4 mV.
 
 .. figure:: ota_core_layout.png
    :width: 60%
@@ -403,28 +406,21 @@ Filter resistors drawn in units
 Figures not met yet
 -------------------
 
-These figures miss a budget of the plan or a stretch row. Each is listed in
-signoff/pending. The figures are from ``signoff run signoff/rioneuron.toml``
-on the schematic.
+These figures miss a stretch row. Each is listed in signoff/pending. The
+threshold error within half an LSB, which the first cut missed by 5 of 40
+samples, is now met: -0.44 to +0.19 LSB over the 40 samples of the trim
+bench (``bash .ci/run`` on commit 76e1b3b).
 
 Settling within 40 ns (stretch)
-   The settle bench gives 54.0 ns at tt, 59.6 ns at ss_cold and 51.0 ns at
-   ff_hot for the 480 mV step, which meets the 80 ns row but not the 40 ns
-   stretch. The slew rate at ss_cold is 45 V/us, so about 11 ns of the step
-   is slewing and the rest is the linear tail with a time constant near
-   7 ns. The stretch needs about twice the GBW and slew current. The supply
-   power is 0.60 mW against 1.3 mW, so the next step is to double the OTA's
-   currents and keep the reset phase margin (62.8 degrees at ff_hot) above
-   55 degrees. No attempt has been made yet.
-
-Threshold error within half an LSB (stretch)
-   After the trim, 5 of 40 samples lie outside 0.5 LSB, the worst at
-   -0.56 LSB (trim bench, ss_cold and ff_hot). The mean is -0.21 LSB at
-   ss_cold and -0.17 LSB at ff_hot, with a spread of 0.22 LSB. A negative
-   error fires late. The trim step is 2 mV (0.5 LSB), the comparator's trip
-   moves by -0.76 mV between 0.6 and 0.86 V at ss_cold, and the bench reads
-   to 1/8 LSB. A 1 mV trim step would halve the first term. No attempt has
-   been made yet.
+   The settle bench gives 64.4 ns at tt, 66.0 ns at ss_cold and 66.1 ns at
+   ff_hot for the 480 mV step on the extracted ota_core (``bash .ci/run`` on
+   commit 76e1b3b), which meets the 80 ns row but not the 40 ns stretch. The
+   integrate loop crosses unity at 17.9 to 18.8 MHz, a time constant near
+   8.7 ns, and the slew rate is 32 V/us at ss_cold. The larger Cc that the
+   reset sample needs took the first cut's 54 to 60 ns to these figures.
+   The stretch needs about twice the integrate bandwidth, which at the same
+   Cc means twice the first-stage current and a second pole twice as far
+   out. No attempt has been made yet.
 
 Benches
 -------
