@@ -34,7 +34,7 @@ XRr vbrd vbr vss sky130_fd_pr__res_high_po w=0.35 l=30
 XCr vdd vbr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ to vdd, the return's source
 
 * Cascode gate. A replica of XMc on a resistor puts xc near 0.45 V, which leaves
-* XMsink and its resistor 90 mV above saturation at ff_hot and XMc 150 mV at ss_cold.
+* XMsink and its resistor 90 mV above saturation at ff_hot and XMc 150 mV there.
 * A diode in place of the resistor rose with temperature and pushed XMc into triode.
 XMb5 vbcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA
 XMb7 vbcd vbcd vbcs vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ XMc / 10

@@ -18,12 +18,12 @@ XR4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.5
 
 * The degenerated load puts d1 near 0.85 V while n1 sits at the second stage's vgs
 * (0.7 V). The short pair's drain-induced threshold shift turns that difference into
-* -5 to -11 mV of systematic offset, which the start-up trim and Caz take out. More
-* degeneration gave -13 mV and little less noise.
+* -7 to -13 mV of systematic offset, which the start-up trim and Caz take out. Twice
+* the degeneration gave a few mV more and little less noise.
 
 * Ahuja branch
 XMret n1 vbr vdd vdd sky130_fd_pr__pfet_01v8 w=66 l=2 ad=19.14 as=19.14 pd=132.58 ps=132.58 $ 80 uA, vsg 0.2 V above threshold
-XMc n1 vbc xc vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm 2.5 mS, Ahuja zero near 3 GBW
+XMc n1 vbc xc vss sky130_fd_pr__nfet_01v8 w=96 l=0.25 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ gm 1.8 mS, Ahuja zero near 1.5 GBW
 XMsink xc vbn ss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 80 uA, slews Cc at 25 V/us
 XRsink ss vss vss sky130_fd_pr__res_high_po w=0.35 l=1 $ 0.13 V of degeneration
 XCc xc out sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF
