@@ -70,20 +70,23 @@ Reset sample on Caz of 310 uV
    and Caz from 80 to 320 units. A larger Caz lowers its own kT/C and,
    with the N switch, puts a pole in the reset loop that narrows the
    bandwidth in which the reset samples the amplifier. The N switch went
-   from 3 to 5 um to keep the reset phase margin (62 degrees at worst
-   instead of 52). 72.6 uV at tt, 58.0 at ss_cold and 93.9 at ff_hot,
+   from 3 to 5 um to keep the reset phase margin (61.6 degrees at worst
+   instead of 56.0, loop bench at ss_cold). 72.6 uV at tt, 58.0 at ss_cold and 93.9 at ff_hot,
    against the 100 uV budget, with the 16-cycle estimate at 1.02, 0.84 and
    1.29 mV against 1.4 mV. On the drawn and extracted core the CI run
    (``bash .ci/run`` on commit 76e1b3b) gives 71.4, 57.1 and 92.1 uV and
    0.99, 0.82 and 1.26 mV.
 
-   These failures were met on the way and mended:
+   These failures were met on the way and mended. Each figure is from
+   ``signoff sim signoff/rioneuron.toml BENCH --corner C`` on the schematic
+   of that step, with the bench named in the item.
 
    - The nmos filter resistors were off at ss_cold, where a line at 1.26 V
-     left them 0.45 V of gate drive, and the operating point failed. The
+     left them 0.45 V of gate drive, and the operating point of the noise,
+     loop and settle benches failed. The
      filters now use res_high_po.
    - A filter on the output stage's gate line stretched settling to 532 ns
-     at tt, because XM7's gate-drain capacitance kicked the filtered node by
+     at tt (settle bench), because XM7's gate-drain capacitance kicked the filtered node by
      the output swing and it recovered over microseconds. XM7 has its own
      unfiltered diode line.
    - With XM7 on the shared vbp line, its kick moved the feeds of the sink
@@ -92,15 +95,21 @@ Reset sample on Caz of 310 uV
      line removed it (0.03 mV at 100 ns).
    - A diode-generated cascode gate rose with temperature while XMc's vgs
      fell, so XMc went into triode at ff_hot and the reset margin fell to
-     52 degrees. A replica of XMc on a 45 kohm resistor holds xc near
+     52 degrees (loop bench). A replica of XMc on a 45 kohm resistor holds xc near
      0.45 V at every corner.
    - Heavier mirror degeneration put d1 at 1.1 V against 0.7 V at n1, and
      the short pair's drain-induced threshold shift gave -13 mV of
      systematic offset (ota_dc, tt). Half the degeneration gives -7 mV at tt
      and -11 mV at ff_hot.
    - The return line's feed, a degenerated replica of the sink, went into
-     triode at ss_cold and left the return 6.7 uA below the sink. The
-     return now runs at a lower vsg and the feed keeps 55 mV.
+     triode at ss_cold and left the return 6.7 uA below the sink (operating
+     point of the noise bench). The return now runs at a lower vsg and the
+     feed keeps 55 mV.
+   - Feeding the return line from the reference diode instead of the sink
+     replica balanced the two currents but stretched settling to 99 to
+     146 ns (settle bench, all three corners) and raised the reset sample at
+     ff_hot from 94 to 103 uV (noise bench). The feed went back to the sink
+     replica.
 
 Integrator
 ----------
@@ -424,6 +433,17 @@ Settling within 40 ns (stretch)
 
 Benches
 -------
+
+Compensation fault that no longer reached the simulation
+   The planted Miller fault patched spice/ota.spice, which the neuron's
+   configuration no longer simulates once ota_core is drawn, and its
+   context no longer matched the new amplifier, so the faults check of
+   ``bash .ci/run`` on commit b565106 failed with a patch error. The patch
+   now moves Cc's top plate from xc to n1 in the schematic and in
+   layout/ota_core.tcl alike, and the fault rebuilds the layout. The
+   patched core gives a reset margin of 23 to 29 degrees at the three
+   corners (the patched copy's run in ``signoff run signoff/rioneuron.toml
+   --only faults``), and the faults check of ``bash .ci/run`` passes.
 
 Accumulation bench threshold
    The 16 cycles of +7 LSB reach 112 LSB, so vth must sit above 1.06 V while

@@ -17,13 +17,16 @@ class CrossingsError(ValueError):
     """A crossing run whose figures cannot be tabled."""
 
 
-def read_config(path):
+def load_config(path):
     try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CrossingsError(f"cannot read {path}: {error}") from error
 
+
+def read_config(path):
+    config = load_config(path)
     corners = [corner["name"] for corner in config.get("corner", [])]
     benches = [bench["name"] for bench in config.get("bench", [])]
     rows = []
@@ -131,8 +134,7 @@ def collect(config, runs):
 
 def drawn_cells(path):
     """Cells that the configuration simulates from their extracted layout."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
+    config = load_config(path)
     return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
 
 

@@ -36,7 +36,8 @@ The first table is the spec table of one whole sign-off run, copied from
 build/signoff/rioneuron/spec/table.md of `bash .ci/run` on a clean clone of
 commit 7e04941 (8 cores, 23.5 minutes for the whole CI run, of which 21
 minutes are the neuron's sign-off). The same run on commit 76e1b3b, which
-differs only in comments and documents, gave the same table. The run
+differs only in comments, documents, the pending list and the context lines
+of a fault patch, gave the same table. The run
 ends in SIGNOFF OPEN, because everything that fails is listed in
 signoff/pending with its reason. "Worst" is the worst figure over the
 corners tt, ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C), and over 20
