@@ -37,7 +37,7 @@ module model_run;
     );
 
     initial begin
-        #(FIRST_EDGE - 0.5);
+        #(FIRST_EDGE);
         forever begin
             clk = 1'b1;
             #(PERIOD / 2);

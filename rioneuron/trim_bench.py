@@ -44,6 +44,9 @@ def flatten(path, skip, seen=None):
             lines.append(line)
             continue
         target = (Path(path).parent / match.group(1)).resolve()
+        if not target.exists():
+            # decks and fixtures name their includes from the project's root
+            target = (ROOT / match.group(1)).resolve()
         if target in skip or target in seen:
             continue
         seen.add(target)

@@ -2,7 +2,8 @@
 // reference mux and comparator, cycle by cycle. The comparator decides on the
 // membrane just after each rising clk edge, the reset (a fire or rst_req) takes
 // the membrane to the trimmed reset level in phase 1, and phase 2 adds each
-// active synapse's packet, the finite-gain leak and the per-cycle drift.
+// active synapse's packet, the per-cycle drift and the finite-gain leak, which
+// is proportional to the membrane at the end of the transfer.
 // The parameters are read from a file given by +model_params=FILE, one set a
 // corner, as the model bench writes them. Noise is off unless the file sets it.
 
@@ -32,6 +33,8 @@ module neuron_model (
     real residue;                 // fraction of a packet not settled at the compare
     real gain_pos [4];            // packet of each weight bit, positive sign
     real gain_neg [4];            // magnitude of the same, negative sign
+    real offset_pos;              // added to the magnitude of every positive packet
+    real offset_neg;              // and of every negative one
     real noise_reset;             // rms sample held on Caz from each reset
     real noise_carry;             // part of that sample X carries each cycle
     real noise_cycle;             // rms of the fresh sample of every cycle
@@ -47,9 +50,13 @@ module neuron_model (
     localparam real STROBE_NS = 2.0;
     localparam real RESET_NS = 10.0;
 
-    function automatic real bit_packet(input logic [3:0] bits, input logic negative);
+    // Charge injected as the phase switches open reaches X only through a
+    // selected plate, so a zero weight adds nothing.
+    function automatic real synapse_packet(input logic [3:0] bits, input logic negative);
         real sum;
-        sum = 0.0;
+        if (bits == 4'd0)
+            return 0.0;
+        sum = negative ? offset_neg : offset_pos;
         for (int b = 0; b < 4; b++)
             if (bits[b])
                 sum += negative ? gain_neg[b] : gain_pos[b];
@@ -60,32 +67,34 @@ module neuron_model (
         return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     endfunction
 
+    // Icarus compares a string in a case statement as a zero-width vector, so
+    // the names are matched in an if chain.
     task automatic set_parameter(input string name, input real value);
-        case (name)
-            "vreset":            vreset = value;
-            "reset_level":       reset_level = value;
-            "trim_step":         trim_step = value;
-            "comparator_offset": comparator_offset = value;
-            "drift":             drift = value;
-            "leak":              leak = value;
-            "residue":           residue = value;
-            "gain_pos_0":        gain_pos[0] = value;
-            "gain_pos_1":        gain_pos[1] = value;
-            "gain_pos_2":        gain_pos[2] = value;
-            "gain_pos_3":        gain_pos[3] = value;
-            "gain_neg_0":        gain_neg[0] = value;
-            "gain_neg_1":        gain_neg[1] = value;
-            "gain_neg_2":        gain_neg[2] = value;
-            "gain_neg_3":        gain_neg[3] = value;
-            "noise_reset":       noise_reset = value;
-            "noise_carry":       noise_carry = value;
-            "noise_cycle":       noise_cycle = value;
-            "noise_seed":        noise_seed = $rtoi(value);
-            default: begin
-                $display("neuron_model: unknown parameter %0s", name);
-                $fatal(1);
-            end
-        endcase
+        if (name == "vreset") vreset = value;
+        else if (name == "reset_level") reset_level = value;
+        else if (name == "trim_step") trim_step = value;
+        else if (name == "comparator_offset") comparator_offset = value;
+        else if (name == "drift") drift = value;
+        else if (name == "leak") leak = value;
+        else if (name == "residue") residue = value;
+        else if (name == "offset_pos") offset_pos = value;
+        else if (name == "offset_neg") offset_neg = value;
+        else if (name == "gain_pos_0") gain_pos[0] = value;
+        else if (name == "gain_pos_1") gain_pos[1] = value;
+        else if (name == "gain_pos_2") gain_pos[2] = value;
+        else if (name == "gain_pos_3") gain_pos[3] = value;
+        else if (name == "gain_neg_0") gain_neg[0] = value;
+        else if (name == "gain_neg_1") gain_neg[1] = value;
+        else if (name == "gain_neg_2") gain_neg[2] = value;
+        else if (name == "gain_neg_3") gain_neg[3] = value;
+        else if (name == "noise_reset") noise_reset = value;
+        else if (name == "noise_carry") noise_carry = value;
+        else if (name == "noise_cycle") noise_cycle = value;
+        else if (name == "noise_seed") noise_seed = $rtoi(value);
+        else begin
+            $display("neuron_model: unknown parameter %0s", name);
+            $fatal(1);
+        end
     endtask
 
     // An ideal neuron until a file says otherwise.
@@ -122,6 +131,8 @@ module neuron_model (
         drift = 0.0;
         leak = 0.0;
         residue = 0.0;
+        offset_pos = 0.0;
+        offset_neg = 0.0;
         for (int b = 0; b < 4; b++) begin
             gain_pos[b] = 4.0e-3 * (1 << b);
             gain_neg[b] = 4.0e-3 * (1 << b);
@@ -153,13 +164,13 @@ module neuron_model (
         packet = 0.0;
         for (int i = 0; i < 8; i++)
             if (active[i])
-                packet += bit_packet(weight[4 * i +: 4], sign[i]);
+                packet += synapse_packet(weight[4 * i +: 4], sign[i]);
 
         if (reset_now) begin
             held_sample = noise_reset * normal();
             settled = reset_level + trim_step * ($itor(trim) - 32.0) + packet;
         end else begin
-            settled += drift - leak * (settled - vreset) + packet;
+            settled += packet + drift - leak * (settled + packet - vreset);
         end
         settled += noise_carry * held_sample + noise_cycle * normal();
         vmem = settled - residue * packet;
