@@ -5,13 +5,14 @@ PYTHON_EXE ?= python3
 BUILD  := build
 COSIM  := $(BUILD)/cosim
 LAYOUT := $(BUILD)/layout
+FLOW   := $(BUILD)/flow
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/rioneuron.toml
 CONFIGS := signoff/ota_core.toml $(CONFIG)
 PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 
-.PHONY: all cosim layout layout-png pattern crossings test clean
+.PHONY: all cosim layout layout-png flow pattern crossings test clean
 
 all: cosim layout
 
@@ -42,6 +43,10 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 # picture of the layout for the design notes, with KLayout's Python module
 layout-png: layout
 	$(PYTHON_EXE) layout/ota_core_png.py
+
+# controller through the stock ORFS flow on sky130hd, with its slack, violations and power
+flow:
+	bash flow/run.sh $(FLOW)
 
 # 100-cycle pattern at the typical corner, fires against the ideal and a membrane plot
 pattern: all $(PYDEPS)

@@ -158,6 +158,13 @@ layout-png` renders doc/ota_core_layout.png. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
 CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 
+`make flow` takes the controller through the stock OpenROAD flow (ORFS) on
+sky130hd, from rtl/neuron_ctrl.sv to a routed layout in build/flow/, and prints
+the worst setup and hold slack over the slow and fast corners with a 5% derate,
+the detailed router's violations and the controller's power at 5 MHz. It takes
+about a minute on two threads, and the sign-off runs the same script as its
+flow bench.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -165,6 +172,7 @@ CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 | spice/ | one hand-written subcircuit a block, and the neuron top |
 | benches/ | ngspice decks, one a bench, and the whole-neuron fixture |
 | rtl/ | the controller and its d_cosim wrapper |
+| flow/ | the controller's ORFS configuration, constraints and flow script |
 | layout/ | the Magic script that draws ota_core, and its picture script |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | rioneuron/ | measurement code, pattern generator, trim bench |
