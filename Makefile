@@ -11,7 +11,7 @@ CONFIGS := signoff/ota_core.toml $(CONFIG)
 PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 
-.PHONY: all cosim layout layout-png pattern crossings test clean
+.PHONY: all cosim layout layout-png pattern logic crossings test clean
 
 all: cosim layout
 
@@ -47,6 +47,11 @@ layout-png: layout
 pattern: all $(PYDEPS)
 	signoff sim $(CONFIG) pattern --corner tt
 	$(PYTHON) -m rioneuron.pattern_check --plot doc/membrane_tt.png $(BUILD)/signoff/rioneuron.sim.pattern/spec/pattern/tt
+
+# controller benches in Icarus: the self-checking bench around the model and the reset test
+logic:
+	$(PYTHON) -m rioneuron.logic_bench logic $(BUILD)/logic/logic
+	$(PYTHON) -m rioneuron.logic_bench logic_reset $(BUILD)/logic/logic_reset
 
 # block benches at the crossing corners, outside CI, two runs at a time
 # A miss makes signoff exit 1, so its status is ignored here and the table script

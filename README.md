@@ -153,6 +153,9 @@ signoff/rioneuron.toml (the neuron); this is what CI runs:
 
     make test
 
+`make logic` runs the controller's self-checking bench and its reset test in
+Icarus and prints their figures (logs in build/logic/).
+
 `make layout` draws ota_core into build/layout/ with Magic, and `make
 layout-png` renders doc/ota_core_layout.png. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
@@ -163,11 +166,11 @@ CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the neuron top |
-| benches/ | ngspice decks, one a bench, and the whole-neuron fixture |
+| benches/ | ngspice decks, one a bench, the whole-neuron fixture, and the Icarus testbenches of the controller and the model |
 | rtl/ | the controller and its d_cosim wrapper |
 | layout/ | the Magic script that draws ota_core, and its picture script |
 | crossings/ | the configuration of the crossing corners, run outside CI |
-| rioneuron/ | measurement code, pattern generator, trim bench |
+| rioneuron/ | measurement code, pattern generator, trim bench, runner of the Icarus benches |
 | tests/ | unit tests; tests/cases/ holds the generated patterns, tests/faults/ the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
