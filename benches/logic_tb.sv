@@ -7,14 +7,14 @@ module logic_tb;
     localparam real PERIOD = 200.0;
     localparam real FIRST_EDGE = 100.5;
     localparam real RST_FALL = 5.0;
-    localparam real RST_RELEASE = 350.0;
+    localparam real RST_RELEASE = 50.0;
     localparam real SAMPLE_DELAY = 0.5;
     localparam real INPUT_DELAY = 1.0;
     localparam real COMPARE_READ = 3.0;
     localparam real ASSERT_DELAY = 60.0;
     localparam real RELEASE_DELAY = 49.5;
 
-    localparam int  FIRST_DECISION = 1;
+    localparam int  FIRST_DECISION = 3;
     localparam int  LAST_DECISION = FIRST_DECISION + 10;
     localparam int  SEARCH_CYCLES = LAST_DECISION + 1;
     localparam int  STREAM_CYCLES = 24;

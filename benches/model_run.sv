@@ -13,7 +13,7 @@ module model_run;
     localparam real PERIOD = 200.0;
     localparam real FIRST_EDGE = 100.5;
     localparam real RST_FALL = 5.0;
-    localparam real RST_RELEASE = 350.0;
+    localparam real RST_RELEASE = 50.0;
     localparam real INPUT_DELAY = 1.0;
     localparam real READ_DELAY = 5.0;
 

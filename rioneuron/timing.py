@@ -4,7 +4,8 @@ PERIOD = 200e-9            # 5 MHz
 FIRST_EDGE = 100e-9        # first rising clk edge
 EDGE = 1e-9                # clk and input transition time
 RST_FALL = 5e-9            # rst_n falls after the operating point
-RST_RELEASE = 350e-9       # between edges, so the first search edge is 500 ns
+RST_RELEASE = 50e-9        # before the first edge; the controller's two release flops
+SYNC_EDGES = 2             # make the first search edge the third, at 500 ns
 SEARCH_CYCLES = 12         # six bits, two cycles a trial
 INPUT_DELAY = 1e-9         # inputs change 1 ns after the rising edge
 
@@ -22,7 +23,7 @@ def first_search_edge():
     n = 0
     while edge(n) < RST_RELEASE:
         n += 1
-    return n
+    return n + SYNC_EDGES
 
 
 def ready_edge():

@@ -1,6 +1,9 @@
 // Start-up trim search and run-time control of the neuron.
 //
-// After rst_n releases, the controller holds the integrator in reset and the
+// rst_n clears the controller at once and is released through two flops, so
+// the integrator is reset for at least one whole cycle at trim code 32 before
+// the first trial is compared, however short the pulse, and the release is
+// timed on clk. The controller then holds the integrator in reset and the
 // comparator on vreset (cal, rst_req) and binary-searches the trim code, MSB
 // first. A trial code set at one edge is applied by that cycle's reset,
 // compared at the next strobe and registered at the edge after, so each trial
@@ -30,6 +33,18 @@ module neuron_ctrl (
     logic [2:0] bit_index;
     logic       judge;
     logic [5:0] decided;
+    logic [1:0] release_sync;
+    logic       run_n;
+
+    // reset synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign run_n = release_sync[1];
 
     // clear the trial bit when the membrane read above the reference
     always_comb begin
@@ -38,8 +53,8 @@ module neuron_ctrl (
             decided[bit_index] = 1'b0;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
             state     <= SEARCH;
             trim      <= 6'b100000;
             bit_index <= 3'd5;
