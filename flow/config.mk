@@ -22,7 +22,7 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
 
 # repair
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 
 # typical corner for the power figure only
 export TYPICAL_LIB_FILE = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
