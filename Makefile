@@ -10,8 +10,9 @@ CONFIG := signoff/rioneuron.toml
 CONFIGS := signoff/ota_core.toml $(CONFIG)
 PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
+SIGNOFF_RUN ?= $(BUILD)/signoff/rioneuron
 
-.PHONY: all cosim layout layout-png pattern crossings test clean
+.PHONY: all cosim layout layout-png pattern crossings datasheet test clean
 
 all: cosim layout
 
@@ -59,6 +60,12 @@ crossings: all $(PYDEPS)
 	  'echo "$$0 at $$1"; signoff sim -j 1 --out $(BUILD)/crossings/$$0/$$1 $(CROSSINGS) $$0 --corner $$1 > $(BUILD)/crossings/logs/$$0.$$1.log 2>&1 || true'
 	$(PYTHON) -m rioneuron.crossings_table table --commit "$$(cat $(BUILD)/crossings/commit)" \
 	  $(CROSSINGS) $(BUILD)/crossings doc/crossings.rst
+
+# datasheet plots and results tables from the run that make test leaves, or from
+# SIGNOFF_RUN with COMMIT naming the commit it was run on
+datasheet: $(PYDEPS)
+	$(PYTHON) -m rioneuron.datasheet_plots $(SIGNOFF_RUN) doc
+	$(PYTHON) -m rioneuron.datasheet_tables $(SIGNOFF_RUN) doc/datasheet.rst $(if $(COMMIT),--commit $(COMMIT))
 
 test: all $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

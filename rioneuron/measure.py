@@ -1,6 +1,8 @@
 """Waveform measurements shared by the benches' post scripts."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -195,3 +197,29 @@ def fire_errors(measured, ideal):
     if measured.shape != ideal.shape or measured.ndim != 1:
         raise MeasureError("fire_errors: sequences of different lengths")
     return int(np.count_nonzero(measured != ideal))
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_printed(path, names):
+    """The figures a bench printed as "name = number" in its log, for the names asked."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    found = {}
+    for line in lines:
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found and found[name] != value:
+            raise MeasureError(f"{path}: {name} printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+    return found

@@ -43,7 +43,8 @@ def return_ratio(v_return, v_forward, i_return):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
-def loop(folder):
+def loop_gains(folder):
+    """Frequencies and the return ratio of each phase, from the two injection runs."""
     voltage_path = folder / "loop_voltage.txt"
     current_path = folder / "loop_current.txt"
     voltage = measure.read_wrdata(voltage_path)
@@ -53,13 +54,20 @@ def loop(folder):
     if other.shape != freq.shape or not np.allclose(freq, other):
         raise MeasureError("the two injection runs swept different frequencies")
 
-    figures = {}
+    gains = {}
     for phase in PHASES:
-        gain = return_ratio(
+        gains[phase] = return_ratio(
             column(voltage, f"v(out_{phase})", voltage_path),
             column(voltage, f"v(vmem_{phase})", voltage_path),
             column(current, f"i(vprobe_{phase})", current_path),
         )
+    return freq, gains
+
+
+def loop(folder):
+    freq, gains = loop_gains(folder)
+    figures = {}
+    for phase, gain in gains.items():
         pm, gm, f_unity = measure.loop_margins(freq, gain)
         figures[f"pm_{phase}_deg"] = pm
         # with no -180 degree crossing in the sweep there is no gain margin to print
@@ -90,7 +98,8 @@ def slew_rate(t, v, t_start, rising, window=SLEW_WINDOW, span=SLEW_SPAN):
     return float(slopes.max() if rising else -slopes.min())
 
 
-def settle(folder):
+def settle_record(folder):
+    """Time, membrane and the phi2 edges that start the step up and the step down."""
     path = folder / "settle.txt"
     data = measure.read_wrdata(path)
     t = np.real(column(data, "time", path))
@@ -102,6 +111,12 @@ def settle(folder):
     starts = measure.crossing_times(t, phi2, vdd / 2, rising=True)
     if starts.size != 2:
         raise MeasureError(f"{path}: expected two rising phi2 edges, found {starts.size}")
+    return t, vmem, starts
+
+
+def settle(folder):
+    path = folder / "settle.txt"
+    t, vmem, starts = settle_record(folder)
 
     figures = {}
     worst = 0.0

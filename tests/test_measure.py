@@ -191,3 +191,32 @@ def test_read_wrdata_refuses_garbled_rows(tmp_path):
 def test_read_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# printed figures
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+supply_current      =  -5.396045e-04 from=  2.900500e-06 to=  4.900511e-06
+power_mw = 9.7128810000e-01
+cycle_uv = 98.347
+caz_sample_uv = 71.3996
+"""
+
+
+def test_read_printed_takes_only_whole_figure_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    assert measure.read_printed(log, ["power_mw", "cycle_uv"]) == {"power_mw": 0.9712881, "cycle_uv": 98.347}
+    with pytest.raises(MeasureError, match="supply_current"):
+        measure.read_printed(log, ["supply_current"])
+
+
+def test_read_printed_refuses_a_missing_or_twice_printed_figure(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG + "cycle_uv = 99\n")
+    with pytest.raises(MeasureError, match="printed twice"):
+        measure.read_printed(log, ["cycle_uv"])
+    with pytest.raises(MeasureError, match="no figure run_uv"):
+        measure.read_printed(log, ["caz_sample_uv", "run_uv"])
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_printed(tmp_path / "missing.log", ["cycle_uv"])

@@ -1,0 +1,877 @@
+rioneuron datasheet
+===================
+
+rioneuron is a charge-domain integrate-and-fire neuron for spiking inference
+accelerators on SKY130, built from 1.8 V transistors and MIM capacitors. In
+every cycle of a 5 MHz clock each of its eight synapses adds a signed, 4-bit
+weighted charge packet to a switched-capacitor integrator, whose output is the
+membrane. One weight unit moves the membrane by 1 LSB (4 mV). A StrongARM
+comparator compares the membrane with the threshold reference at the start of
+every cycle, and a fire resets the integrator in the same cycle, before that
+cycle's packet arrives. At start-up a small SystemVerilog controller holds the
+integrator in reset and searches a 6-bit trim code that cancels the offsets of
+the amplifier and the comparator together, which holds the firing threshold
+within 1 LSB.
+
+The neuron follows the ideal integrate-and-fire neuron cycle by cycle::
+
+    fire[k] = (V[k-1] >= theta)
+    V[k]    = (fire[k] ? 0 : V[k-1]) + sum_i spike_i[k] * w_i
+
+with V in LSB above the reset level and theta = (vth - vreset) / 4 mV. Every
+bench uses vreset = 0.60 V and vth = 0.856 V, which is theta = 64.
+
+Features
+--------
+
+- Eight synapses, each with a 4-bit weight and a sign bit. A full-scale step
+  (all eight at +15) is 480 mV.
+- Membrane range 0.34 to 1.33 V, which is vreset - 64 LSB to vth + 120 LSB at
+  theta = 64.
+- Firing threshold within 1 LSB after a 12-cycle start-up trim of 2 mV a step,
+  with a range of -64 to +62 mV.
+- The amplifier's offset is stored on Caz at every reset, so it follows
+  temperature without a recalibration.
+- Two-stage integrator amplifier with Ahuja's cascode compensation, drawn in
+  Magic with a common-centroid input pair (125.2 x 270.3 um).
+- Supply 1.71 to 1.89 V, 0 to 85 C, one 10 uA bias current.
+- A real-number SystemVerilog model of the analog part for long spike trains.
+
+Block diagram
+-------------
+
+::
+
+                                            Cf = 150 Cu
+                                   +------------||------------+
+     spike, w, s                   |                          |
+         |        X       phi2e    |    Caz        +-------+  |
+     [synapse array]--+----/ /-----S----||-----N---|-  OTA |--+------ vmem --> (+) StrongARM --> NOR SR --> spike_latch
+      8 x (1,2,4,8) Cu|            |           |   |(Ahuja)|  |                (-)    ^ strobe
+      phase-1 latches / phi1e  [trim DAC]      |  -|+      |  |                 ^
+                      |        6 bit + half    | | +-------+  |        [ref mux: vth, or vreset in cal]
+                   vreset      step            | vreset       |
+                                   |           +------/ /-----+   (N to vmem in reset, dummy on N)
+                                   +--/ /-- vreset                (S to vreset in reset)
+
+     ibias --> [bias mirrors] --> OTA        clk --> [phasegen] --> phi1 phi1e phi2 phi2e phi1r strobe
+     reset = phi1r & (spike_latch | rst_req)    [neuron_ctrl.sv via d_cosim]: trim[5:0] cal rst_req mask fire ready
+
+Each synapse has capacitors of 1, 2, 4 and 8 units Cu (one 2 x 2 um MIM
+square, about 9.2 fF) whose top plates form the node X. In phase 1 X sits at
+vreset and the bottom plates of a spiking synapse at their phase-1 level. In
+phase 2 X is switched onto the summing node S and the plates move to their
+phase-2 level, so a charge of Cu (L1 - L2) a unit moves onto Cf = 150 Cu. A
+positive weight moves its plates from vreset to vss, a negative one from vss
+to vreset, and an idle bit stays on vss. The reference step is vreset itself,
+and since Cf and every synapse capacitor are made of the same unit, the gain of
+4 mV a unit holds at every corner.
+
+During a reset the amplifier is in unity feedback (N to vmem) while S is held
+at vreset, so Caz between S and N stores the amplifier's offset, and S sits at
+vreset once the reset opens. The trim DAC hangs on S and steps once when the
+reset ends, so it adds its trim to the reset level and nothing in later
+cycles.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 52
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+     - Supply of every block and of the controller.
+   * - vss
+     - supply
+     - 0 V
+     - Ground and substrate.
+   * - clk
+     - input
+     - CMOS, 0 to vdd
+     - 5 MHz clock, 50% duty. The rising edge starts a cycle and sets the
+       compare instant.
+   * - rst_n
+     - input
+     - CMOS, active low
+     - Asynchronous reset of the controller. Its release starts the
+       calibration, and a new pulse repeats it.
+   * - ibias
+     - input
+     - 10 uA
+     - Bias current into the NMOS diode of the bias block, from a
+       high-impedance source.
+   * - vreset
+     - input
+     - 0.60 V
+     - Reset level, and the reference step of the synapses and the trim
+       DAC. Switched capacitors load it in every cycle, so it needs a low
+       impedance (the benches use 100 ohm and 50 pF).
+   * - vth
+     - input
+     - vreset + theta x 4 mV
+     - Threshold reference, 0.856 V for theta = 64. It sees the reference
+       mux and a 1 pF capacitor (the benches drive it through 1 kohm with
+       10 pF).
+   * - spike0 to spike7
+     - input
+     - CMOS
+     - The cycle's input spikes, one per synapse.
+   * - w0_0 to w7_3
+     - input
+     - CMOS, static
+     - Weight magnitudes, four bits per synapse (wN_3 is the MSB).
+   * - s0 to s7
+     - input
+     - CMOS, static
+     - Weight signs, 1 for a negative weight.
+   * - fire
+     - output
+     - CMOS
+     - Registered output spike, high for the cycle after each fire.
+   * - ready
+     - output
+     - CMOS
+     - High once the calibration is done.
+   * - vmem
+     - output
+     - analog, 0.34 to 1.33 V
+     - The membrane, for test. Its load adds to the integrator's (the
+       benches put 50 fF on it).
+
+Inside the neuron the controller (neuron_ctrl) registers the comparator's
+spike_latch and drives trim[5:0], cal, rst_req and the synapse mask. Each of
+its outputs reaches the switches through one inverter.
+
+Operation and timing
+--------------------
+
+A cycle starts at the rising edge of clk and lasts 200 ns. Phase 2 of the
+previous cycle ends first, with phi2e taking X off S before phi2 releases the
+bottom plates. The strobe follows once X has left S, so the comparator's
+kickback is not carried onto Cf, and the NOR SR latch holds the decision
+(spike_latch) until the next strobe. Phase 1 then starts: X goes to vreset,
+the synapse latches open, and each bottom plate goes to its phase-1 level.
+Once the comparator has decided, phi1r opens the reset gate, and if
+spike_latch or rst_req is high the integrator resets (N to vmem, S to vreset)
+for the rest of phase 1. Phase 1 ends just after the falling clk edge, and
+phase 2 then moves the packet onto Cf and leaves the membrane about 100 ns to
+settle before the next compare.
+
+The times below are from the phases bench of ``bash .ci/run`` on a clean clone
+of commit bf587cd, with the phase generator and the comparator from their
+schematics. They run from the 50% point of the bench clock (1 ns edges
+through 1 kohm). The rows that hold the gaps between these events are among
+the project's own rows in the results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14 14
+
+   * - Event
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+   * - After the rising edge: phi2e falls (50%), X leaves S
+     - 0.36
+     - 0.48
+     - 0.26
+   * - phi2 falls (50%), the bottom plates are released
+     - 0.81
+     - 1.04
+     - 0.64
+   * - strobe rises (50%), the compare instant
+     - 2.36
+     - 2.83
+     - 2.21
+   * - phi1 starts (10%), X to vreset, the synapse latches open
+     - 3.00
+     - 3.78
+     - 2.69
+   * - spike_latch rises (50%) for 1 mV above the trip point
+     - 3.36
+     - 6.67
+     - 2.76
+   * - phi1r rises (50%), the reset starts on a fire or rst_req
+     - 8.13
+     - 10.86
+     - 7.00
+   * - After the falling edge: phi1e falls (50%), X leaves vreset
+     - 0.55
+     - 0.72
+     - 0.38
+   * - phi1r has ended (10%), the reset switches open
+     - 0.89
+     - 1.18
+     - 0.65
+   * - phi1 falls (50%), the synapse latches close
+     - 0.95
+     - 1.22
+     - 0.74
+   * - phi2 starts (10%), X onto S, the packet moves
+     - 2.22
+     - 2.92
+     - 1.75
+   * - strobe falls (50%), the comparator resets
+     - 4.50
+     - 6.23
+     - 3.41
+
+The spikes of a cycle are applied after the rising edge that starts it and
+must hold until the next rising edge. Every bench applies them 1 ns after the
+edge. Each synapse latches spike and sign in a latch that is transparent in
+phase 1 only, so an input that changes just after the edge cannot move a
+bottom plate while phase 2 is still ending, and the value at the end of phase
+1 is the one integrated. The weights and signs are static configuration, set
+before rst_n is released in every bench.
+
+The strobe after edge k compares V[k-1], the membrane left by cycle k-1. A
+fire resets the integrator in phase 1 of cycle k, and the packet of cycle k
+follows in phase 2, so no input is lost to a reset. The controller registers
+spike_latch at edge k+1, which is safe because the comparator decided about
+198 ns earlier, and fire is then high until edge k+2. A spike applied in
+cycle k can therefore first show at fire after edge k+2.
+
+Calibration
+-----------
+
+rst_n low sets the trim code to 32 and asserts cal, rst_req and the synapse
+mask. With cal the comparator's reference is switched to vreset and the half
+step of the trim DAC is off, with rst_req the integrator resets in every
+phase 1, and with the mask every synapse is idle. After each reset the
+membrane sits at vreset plus the amplifier's offset, the charge of the reset
+switch and the trim, and the comparator adds its own offset, so each decision
+gives the sign of the total. This is what a fire does in operation, so the
+search cancels exactly the offsets that operation sees.
+
+The search starts at the first rising edge after rst_n is released and sets
+the six bits MSB first. A code set at a rising edge is applied by that cycle's
+reset, compared at the next strobe and registered at the edge after, so each
+trial code is held for two cycles and judged on the second. A decision above
+the reference clears the trial bit. Six bits take 12 cycles.
+
+The hand-over takes one more cycle. At the edge E of the last decision the
+controller sets the final code and clears cal, which switches the reference to
+vth and turns the half step on, while rst_req and the mask stay for one more
+cycle, so cycle E starts from a reset with the final code. At E+1 ready rises
+and the mask clears. The decision registered at E+1 was made against vreset
+and is dropped, so fire stays low, and from E+2 on fire is the registered
+comparator output. The first spikes are taken in the cycle that starts at
+E+1. In the benches rst_n is released 350 ns into the run, the search starts
+at the third rising edge, and ready rises 12 cycles (2.4 us) later.
+
+Each trim code moves the reset level by (code - 32) x 2 mV, from -64 to +62
+mV. The DAC's binary capacitors are units of Cu/2 on S, whose bottom plates
+sit at one level during a reset and step once when it ends. The kit's MIM
+model adds an edge term, so the half unit is sized on the kit's formula
+(1.37 um square) to stay within 3.8% of Cu/2 over the capacitor corners, which
+keeps the step within 5% of 2 mV. A 1 mV half step is added in operation only,
+so the search's residue of up to one step on one side becomes plus or minus
+half a step. The offset before trim that the search cancels is reported with
+the results, over 20 mismatch samples at ss_cold and at ff_hot.
+
+Behavioural model
+-----------------
+
+A real-number SystemVerilog model of the analog part (neuron_model) runs with
+the controller, cycle by cycle, and serves the long spike trains that the
+transistor benches cannot reach. It contains the packet gain of each weight
+bit for either sign, a leak proportional to the membrane's distance from
+vreset (the amplifier's finite gain), a per-cycle drift, the settling residue
+of a packet, the reset level and the trim step, and the comparator's offset.
+Its noise is off unless its parameters set it. The model bench, which is
+still pending, takes these parameters from the transistor benches at each
+corner and runs the 100-cycle pattern on the model and on the transistors. The row model_agreement asks
+for the model's membrane within 2 LSB of the transistors at every compare
+instant, and its figures are in the results tables.
+
+Ahuja's compensation at 1.8 V
+-----------------------------
+
+The integrator amplifier is a two-stage OTA with a PMOS input pair (160 uA
+tail) and an NMOS mirror load, followed by an NMOS common-source stage (XM6)
+with a 200 uA PMOS source. It is compensated by the technique of
+B. K. Ahuja, "An Improved Frequency Compensation Technique for CMOS
+Operational Amplifiers", IEEE Journal of Solid-State Circuits, 1983. Cc (3.3
+pF) runs from the output to the source of a common-gate NMOS, XMc, whose drain
+is the first-stage output n1. The feedback current reaches n1 through XMc, so
+Cc has no feedforward path and the loop has no right-half-plane zero. A sink
+(XMsink) sets XMc's current Ic, and a matched PMOS source (XMret) returns Ic
+to n1. The technique was first published for an older process with a larger
+supply, and three things had to change to carry it to 1.8 V.
+
+Headroom of the cascode. n1 is the gate of the output stage, so it sits one
+NMOS gate voltage above ground, about 0.7 V. XMc, XMsink and the sink's
+degeneration resistor (0.13 V) must all stay saturated below that level. The
+stack is tightest at the slow, cold corner (ss, 1.71 V, 0 C), where the
+thresholds are highest and the high-resistor corner raises every resistor
+drop. XMc is therefore short and wide (96/0.25 um), which keeps its overdrive
+small, and its gate comes from a replica of XMc on a 45 kohm resistor. The
+replica holds XMc's source (xc) near 0.45 V at every corner and tracks XMc's
+threshold over process and temperature. The first cascode bias was a diode,
+whose voltage rose with temperature while XMc's gate voltage fell, and it
+pushed XMc into triode at ff_hot with a reset phase margin of 52 degrees (loop
+bench on the schematic, Design notes, section Integrator amplifier). No bench
+prints XMc's drain-source margin, so the check at ss_cold is that the loop
+and settle rows hold there, which they would not with XMc in triode.
+
+Current to slew Cc. When the output rises, Cc's current enters xc, and XMc
+carries what is left of Ic after it. XMc turns off once Cc takes all of Ic,
+so the rising slew rate can be no more than Ic / Cc. Cc had to grow from the
+first cut's 0.66 pF to 3.3 pF, because the amplifier's noise that Caz freezes
+at every reset falls only as kT/Cc (Design notes, section Integrator
+amplifier, which gives the steps with their figures). The settling budget
+allows about 20 ns of slew for a 480 mV step, about 25 V/us, which at 3.3 pF
+needs about 82 uA. The branch therefore carries 80 uA where the first cut had
+40 uA, and the first stage went to a 160 uA tail to keep its bandwidth with
+the larger Cc. The branch is also sized for gm and not only for slew. With too
+small a gm in XMc the Ahuja pole pair is underdamped, and in the hold phase
+the loop crosses unity a second time (Design review, case R8). XMc is sized for
+about 1.8 mS, which puts the Ahuja zero near 1.5 times the unity-gain
+frequency, and the loop bench scores every unity-gain crossing.
+
+Noise of the branch. The sink and the return inject their noise straight into
+n1, and in this kit an NMOS has several times the textbook channel noise. In
+the first cut the Ahuja sink, its source and their bias devices made about
+240 uV rms (root sum of squares) of the 310 uV frozen on Caz (reset copy of
+the noise bench at tt on the first-cut schematic, Design notes, section
+Integrator amplifier). The
+sink and the mirror load are now long and degenerated, and every bias line
+that feeds current into n1 has its own diode and RC filter.
+
+Synapse switches
+----------------
+
+Every switch in the synapses and the trim DAC passes vreset (0.60 V) or vss,
+never a level near vdd. An NMOS passes such a level with most of the supply as
+gate drive, while a PMOS passing 0.6 V has only 0.6 V of gate drive. At
+ss_cold a PMOS passing 0.6 V has about 60 Mohm against 1.3 kohm for the NMOS
+beside it (the device figures noted in the synapse's schematic), so the
+switches are single NMOS devices and not transmission gates. Four switches lie
+in series from a rail to a plate, about 5 kohm for bit 3 at ss_cold, and every
+plate settles within 6 ns of a phase edge. The reference mux, which passes
+vth as well as vreset, keeps transmission gates.
+
+Membrane noise and the fire-free run
+------------------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the transient benches are noiseless and the membrane noise is an
+estimate from .noise (noise bench). Two kinds of sample reach the membrane.
+In every cycle X carries its own sample and the noise of S onto Cf, scaled by
+0.8 (cycle_uv), and these add in quadrature from cycle to cycle. At every
+reset Caz freezes the amplifier's noise together with its offset
+(caz_sample_uv), and X carries 0.8 of that sample onto the membrane in every
+cycle until the next reset, so it adds linearly. After n cycles since the last
+fire the rms noise is::
+
+    sigma(n) = sqrt(n * cycle_uv^2 + (0.8 * n * caz_sample_uv)^2)
+
+The Caz sample dominates any run longer than a few cycles. The 100-cycle
+pattern keeps every compare at least 3 LSB (12 mV) from the threshold, and the
+membrane noise table in the results gives, per corner, the longest fire-free
+run whose 3-sigma noise still fits that margin (estimate from .noise). A
+longer run works the same way, but its last compares no longer keep the
+pattern's margin against noise at 3 sigma. In the run of the results the
+pattern's own 95-cycle fire-free run is longer than that at every corner, so
+its last compares would not be safe against noise on silicon, which the
+noiseless transient benches cannot show.
+
+Because Caz stores the offset again at every reset, the offset storage follows
+temperature and supply with no recalibration, and the noise sample is drawn
+afresh at every fire. A static offset null set once at start-up was reviewed
+in its place and set aside, because a null set at one temperature drifts with
+it (Design review, section Offset null in place of Caz).
+
+Power
+-----
+
+The supply power of the transistor circuit at 5 MHz is the row power in the
+results (power bench at tt, ota_core extracted and the other blocks from their
+schematics, against the specification's 1.3 mW). Most of it is the integrator amplifier, whose
+branches are set to 160 uA (tail), 80 uA (Ahuja branch) and 200 uA (output
+stage).
+
+**To be filled:** the controller's power at 5 MHz, from the flow bench's
+figure power_uw (OpenROAD's report_power on the routed controller). The run
+named in the results has no flow bench.
+
+Results
+-------
+
+.. generated datasheet results: start
+
+Generated by ``make datasheet`` (``python3 -m rioneuron.datasheet_tables`` and
+``python3 -m rioneuron.datasheet_plots``) from the sign-off run that
+``make test`` left in build/signoff/rioneuron, on commit bf587cd. Rerun the
+target on a new run rather than editing this part.
+
+Corners: tt, ss_cold and ff_hot. The netlist column says what was simulated.
+Extracted means that every listed block in the bench came from its extracted
+layout (drawn: ota_core). The integrator's capacitors and switches around the
+amplifier in the loop, settle and noise benches are no listed block and are
+always netlist. Schematic means that at least one undrawn block came from its
+schematic with estimated wire loads, while the drawn blocks stayed extracted.
+Model means the real-number model. A row that the run did not measure reads not
+measured, a corner that a row does not cover reads not run, and a figure
+outside its limit is printed in bold.
+
+Specification's rows
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 6 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Cycles of the 100-cycle pattern that fire otherwise than the ideal weighted sum, typical corner (``fire_pattern_tt``)
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 
+     - schematic
+   * - Cycles of the 100-cycle pattern that fire otherwise than the ideal weighted sum (``fire_pattern``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - schematic
+   * - Phase margin, integrate phase (``pm_integrate``)
+     - at least 55 deg
+     - 90.28
+     - 91.19
+     - 90.01
+     - deg
+     - extracted
+   * - Phase margin, hold phase (the loop while the comparator decides) (``pm_hold``)
+     - at least 55 deg
+     - 89.44
+     - 89.69
+     - 89.48
+     - deg
+     - extracted
+   * - Phase margin, unity-feedback reset phase (``pm_reset``)
+     - at least 55 deg
+     - 66.04
+     - 67.65
+     - 65.19
+     - deg
+     - extracted
+   * - OTA DC gain (``dc_gain``)
+     - at least 60 dB
+     - 67.97
+     - 70.17
+     - 64.03
+     - dB
+     - extracted
+   * - Settling to 0.1% (0.48 mV) of a 480 mV membrane step (``settling``)
+     - at most 80 ns
+     - 64.44
+     - 65.96
+     - 66.1
+     - ns
+     - extracted
+   * - Settling to 0.1% of a 480 mV step, for a 10 MHz clock (``settling_10mhz``)
+     - at most 40 ns (stretch)
+     - **64.44 miss**
+     - **65.96 miss**
+     - **66.1 miss**
+     - ns
+     - extracted
+   * - Firing threshold error after the start-up trim, 20 mismatch samples (``threshold_error``)
+     - at least -1 LSB, at most 1 LSB
+     - not run
+     - -0.4375 (worst of 20)
+     - -0.4375 (worst of 20)
+     - LSB
+     - schematic
+   * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
+     - at least -0.5 LSB, at most 0.5 LSB (stretch)
+     - not run
+     - -0.4375 (worst of 20)
+     - -0.4375 (worst of 20)
+     - LSB
+     - schematic
+   * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
+     - none, reported (stretch)
+     - not run
+     - 5.268 (sigma of 20)
+     - 6.562 (sigma of 20)
+     - mV
+     - schematic
+   * - Membrane after 16 mixed-sign cycles netting +7 LSB each, against the ideal sum (``accumulate16``)
+     - at least -2 LSB, at most 2 LSB
+     - -0.1988
+     - -0.1231
+     - -0.3758
+     - LSB
+     - schematic
+   * - Supply power at 5 MHz (``power``)
+     - at most 1.3 mW
+     - 0.9713
+     - not run
+     - not run
+     - mW
+     - schematic
+   * - Membrane noise per cycle, rms (estimate from .noise) (``noise_cycle``)
+     - none, reported (stretch)
+     - 98.35
+     - 93.6
+     - 111
+     - uV
+     - extracted
+   * - Membrane noise after 16 cycles, rms (estimate from .noise) (``noise_16``)
+     - none, reported (stretch)
+     - 995
+     - 821
+     - 1260
+     - uV
+     - extracted
+   * - Model membrane against the transistors at every compare instant of the 100-cycle pattern (``model_agreement``)
+     - at most 2 LSB
+     - not measured
+     - not measured
+     - not measured
+     - LSB
+     - model
+   * - Errors of the self-checking logic bench (``logic_bench``)
+     - at most 0
+     - not measured
+     - not run
+     - not run
+     - 
+     - RTL and model
+   * - Logic outputs unknown after reset, Icarus (``logic_reset``)
+     - at most 0
+     - not measured
+     - not run
+     - not run
+     - 
+     - RTL
+   * - Logic setup slack, worst of slow and fast corners, 5% derate (``logic_setup_slack``)
+     - at least 0 ns
+     - not measured
+     - not run
+     - not run
+     - ns
+     - routed layout
+   * - Logic hold slack, worst of slow and fast corners, 5% derate (``logic_hold_slack``)
+     - at least 0 ns
+     - not measured
+     - not run
+     - not run
+     - ns
+     - routed layout
+   * - Violations in the routed logic (``logic_route``)
+     - at most 0
+     - not measured
+     - not run
+     - not run
+     - 
+     - routed layout
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+Each sample is one fixed-seed mismatch draw of the whole neuron, trimmed by the
+start-up search and then measured. Worst is the sample closest to a limit, or
+the largest figure of a row that has none. The rows of a statistic (the offset
+before trim) list the figure of each sample, and the statistic itself is in the
+table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 14 8 14 8 8 6
+
+   * - Row
+     - Corner
+     - Limit
+     - Samples
+     - Worst
+     - Least
+     - Greatest
+     - Unit
+   * - Firing threshold error after the start-up trim, 20 mismatch samples (``threshold_error``)
+     - ss_cold
+     - at least -1 LSB, at most 1 LSB
+     - 20
+     - -0.4375 (sample 5)
+     - -0.4375
+     - 0.1875
+     - LSB
+   * - Firing threshold error after the start-up trim, 20 mismatch samples (``threshold_error``)
+     - ff_hot
+     - at least -1 LSB, at most 1 LSB
+     - 20
+     - -0.4375 (sample 5)
+     - -0.4375
+     - 0.1875
+     - LSB
+   * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
+     - ss_cold
+     - at least -0.5 LSB, at most 0.5 LSB (stretch)
+     - 20
+     - -0.4375 (sample 5)
+     - -0.4375
+     - 0.1875
+     - LSB
+   * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
+     - ff_hot
+     - at least -0.5 LSB, at most 0.5 LSB (stretch)
+     - 20
+     - -0.4375 (sample 5)
+     - -0.4375
+     - 0.1875
+     - LSB
+   * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
+     - ss_cold
+     - none, reported (stretch)
+     - 20
+     - -18 (sample 2)
+     - -18
+     - 4
+     - mV
+   * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
+     - ff_hot
+     - none, reported (stretch)
+     - 20
+     - -26 (sample 2)
+     - -26
+     - -2
+     - mV
+
+Membrane noise
+~~~~~~~~~~~~~~
+
+Estimates from .noise (noise bench, extracted). The sums after 16 and 95 cycles
+add the per-cycle noise in quadrature and 0.8 of the Caz sample linearly in
+every cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 8
+
+   * - Figure (estimate from .noise)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Noise that X carries onto the membrane in every cycle, rms (cycle_uv)
+     - 98.35
+     - 93.6
+     - 111
+     - uV
+   * - Amplifier noise frozen on Caz when the reset opens, rms (caz_sample_uv)
+     - 71.4
+     - 57.08
+     - 92.13
+     - uV
+   * - Membrane noise 16 cycles after a fire, rms
+     - 995
+     - 821
+     - 1260
+     - uV
+   * - Membrane noise 95 cycles after a fire, rms
+     - 5510
+     - 4433
+     - 7085
+     - uV
+   * - Longest fire-free run whose 3-sigma noise stays within 3 LSB (12 mV)
+     - 68
+     - 85
+     - 53
+     - cycles
+
+The project's own rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+Budgets and timing rows that the design sets itself beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 6 10
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Netlist
+   * - Amplifier noise frozen on Caz when the reset opens, rms (estimate from .noise) (``noise_reset_sample``)
+     - at most 100 uV
+     - 71.4
+     - 57.08
+     - 92.13
+     - uV
+     - extracted
+   * - Membrane noise after 16 cycles with the reset sample added linearly, rms (estimate from .noise) (``noise_16_budget``)
+     - at most 1400 uV
+     - 995
+     - 821
+     - 1260
+     - uV
+     - extracted
+   * - Membrane noise after the 95-cycle fire-free run of the 100-cycle pattern, rms (estimate from .noise, reported) (``noise_run``)
+     - none, reported (stretch)
+     - 5510
+     - 4433
+     - 7085
+     - uV
+     - extracted
+   * - Comparator decision time for 1 mV past its trip point, before phi1r may start the reset (``comparator_decide``)
+     - at most 5 ns
+     - 1.019
+     - 3.961
+     - 0.5684
+     - ns
+     - schematic
+   * - Latch outputs that change or are both high while the StrongARM resets (``comparator_hold``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - schematic
+   * - Trip point at a 0.6 V reference minus that at 0.86 V; the trim is found at the first and used at the second (``comparator_offset_shift``)
+     - at least -1 mV, at most 1 mV
+     - -0.3418
+     - -0.7617
+     - -0.1367
+     - mV
+     - schematic
+   * - Non-overlap of phase 2 and phase 1 at the rising clk edge (``phases_gap_rising``)
+     - at least 0.3 ns
+     - 1.696
+     - 2.125
+     - 1.61
+     - ns
+     - schematic
+   * - Non-overlap of phase 1 and phase 2 at the falling clk edge (``phases_gap_falling``)
+     - at least 0.3 ns
+     - 0.7338
+     - 1.025
+     - 0.5512
+     - ns
+     - schematic
+   * - Strobe after X has left S, so its kickback is not carried onto Cf (``phases_strobe_after_phi2e``)
+     - at least 1 ns
+     - 1.78
+     - 2.077
+     - 1.722
+     - ns
+     - schematic
+   * - X leaves vreset before the bottom plates move at the end of phase 1 (``phases_phi1e_before_phi1``)
+     - at least 0.1 ns
+     - 0.408
+     - 0.5044
+     - 0.3516
+     - ns
+     - schematic
+   * - X leaves S before the bottom plates move at the end of phase 2 (``phases_phi2e_before_phi2``)
+     - at least 0.1 ns
+     - 0.4517
+     - 0.5653
+     - 0.3846
+     - ns
+     - schematic
+   * - phi1r after the strobe, so the reset gate sees the comparator's decision (``phases_reset_after_decision``)
+     - at least 4 ns
+     - 5.77
+     - 8.037
+     - 4.791
+     - ns
+     - schematic
+   * - End of strobe after phi1r, so the comparator's reset kick comes after the integrator's reset switches have opened and is not stored on Caz (``phases_comparator_reset_late``)
+     - at least 1.5 ns
+     - 3.607
+     - 5.048
+     - 2.761
+     - ns
+     - schematic
+   * - phi1r after the comparator's decision on 1 mV, both timed on the phase generator's strobe in one run (``comparator_before_reset``)
+     - at least 1 ns
+     - 4.698
+     - 4.184
+     - 4.168
+     - ns
+     - schematic
+
+Plots
+~~~~~
+
+.. figure:: loop_gain.png
+   :width: 90%
+
+   Loop gain of the integrator in the integrate, hold and reset phases at tt,
+   ss_cold and ff_hot, from Middlebrook's injection in the loop bench of the
+   ``make test`` run above (extracted).
+
+.. figure:: settling.png
+   :width: 90%
+
+   The 480 mV membrane step up and down at tt, ss_cold and ff_hot, with the
+   0.1% band (0.48 mV), from the settle bench of the run above (extracted).
+   Time runs from the 50% point of phi2.
+
+.. figure:: threshold_error.png
+   :width: 90%
+
+   Threshold error after the start-up trim for every mismatch sample at ss_cold
+   and ff_hot, from the trim bench of the ``make test`` run above (schematic).
+   The row asks for 1 LSB either way and the stretch row for half of that.
+
+.. figure:: membrane_noise.png
+   :width: 90%
+
+   Membrane noise against the cycles since the last fire, estimate from .noise,
+   summed from the noise bench's figures at tt, ss_cold and ff_hot in the
+   ``make test`` run above (extracted). The dots mark the longest fire-free run
+   whose 3-sigma noise fits the pattern's 3 LSB margin.
+
+.. generated datasheet results: end
+
+.. figure:: membrane_tt.png
+   :width: 100%
+
+   Membrane during the 100-cycle pattern at tt against the ideal weighted sum,
+   with the fires as red lines. Drawn by rioneuron.pattern_check, the plot
+   script of ``make pattern``, from the pattern bench at tt of
+   ``bash .ci/run`` on commit bf587cd, with ota_core extracted and the other
+   blocks from their schematics.
+
+.. figure:: ota_core_layout.png
+   :width: 60%
+
+   ota_core (bias and amplifier) as drawn, 125.2 x 270.3 um, rendered by
+   ``make layout-png`` from the layout script of commit bf587cd.
+
+Pending
+-------
+
+These parts are not done yet and stand in the project's pending list:
+
+- the model bench, which takes the model's parameters from the corner benches
+  and runs the model_agreement row (no figure yet);
+- the self-checking logic bench around the model and the Icarus reset test of
+  the controller (rows logic_bench and logic_reset);
+- the controller's OpenROAD flow on sky130hd (rows logic_setup_slack,
+  logic_hold_slack and logic_route), which also gives the controller's power;
+- the second circuit fault, which must move a figure of the model, and the
+  logic fault;
+- the stretch row settling_10mhz (40 ns), missed at every corner in the run
+  of the results, because it needs about twice the integrate-phase bandwidth.

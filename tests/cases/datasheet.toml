@@ -1,0 +1,34 @@
+# Made-up configuration for the datasheet table test; paths are from the project's root.
+
+include = "tests/cases/datasheet_limits.toml"
+
+[[cell]]
+name = "ota_core"
+layout = "build/layout/{cell}.gds"
+
+[[bench]]
+name = "settle"
+deck = "benches/settle.sp"
+
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+
+[[bench]]
+name = "trim"
+command = "python3 -m rioneuron.trim_bench"
+
+[[bench]]
+name = "power"
+deck = "benches/power.sp"
+
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+
+[[spec]]
+name = "noise_reset_sample"
+figure = "noise.caz_sample_uv"
+max = 100
+unit = "uV"
+about = "Noise frozen on Caz"

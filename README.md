@@ -117,6 +117,7 @@ last compares are not safe against noise on silicon at 3 sigma.
 doc/design_notes.rst gives the design of the quieter amplifier and
 doc/crossings.rst the block benches at the crossings of the specification's
 ranges (every row met, outside CI).
+doc/datasheet.rst is the datasheet, whose results and plots `make datasheet` writes from a sign-off run.
 
 ![Membrane during the 100-cycle pattern at tt](doc/membrane_tt.png)
 
