@@ -77,9 +77,25 @@ datasheet: $(PYDEPS)
 	$(PYTHON) -m rioneuron.datasheet_plots $(SIGNOFF_RUN) doc
 	$(PYTHON) -m rioneuron.datasheet_tables $(SIGNOFF_RUN) doc/datasheet.rst $(if $(COMMIT),--commit $(COMMIT))
 
+# A million cycles a corner on the model alone, with the parameters and noise
+# figures of the run that make test leaves (or SIGNOFF_RUN). The table goes into
+# doc/spiketrains.rst.
+spiketrains: $(PYDEPS)
+	$(PYTHON) -m rioneuron.spiketrains $(SIGNOFF_RUN) doc/spiketrains.rst --commit $(or $(COMMIT),$$(git rev-parse --short HEAD))
+
+# Both sign-offs run at once, each to its own log, which is printed when both end.
 test: all $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	rm -rf $(BUILD)/test && mkdir -p $(BUILD)/test
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(BUILD)/test/$$name.log; \
+	  [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

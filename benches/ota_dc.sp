@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Tighten the tolerances so the slope of a 0.5 uV sweep step is not solver noise.
+* Tighten the tolerances so the slope of a 2 uV sweep step is not solver noise.
 option reltol=1e-6 vntol=1e-9
 
 * coarse sweep to find the offset, then a fine one across the output range
@@ -31,7 +31,7 @@ dc vinn 0.56 0.64 0.2m
 meas dc inn_mid find v(inn) when v(out)=0.85
 let lo = inn_mid - 1.5m
 let hi = inn_mid + 1.5m
-dc vinn $&lo $&hi 0.5u
+dc vinn $&lo $&hi 2u
 wrdata ota_dc.txt v(inn) v(out)
 .endc
 
