@@ -100,8 +100,9 @@ Ports
    * - rst_n
      - input
      - CMOS, active low
-     - Asynchronous reset of the controller. Its release starts the
-       calibration, and a new pulse repeats it.
+     - Reset of the controller, asserted at once and released through two
+       flops on clk. Its release starts the calibration, and a new pulse of
+       any width repeats it.
    * - ibias
      - input
      - 10 uA
@@ -250,8 +251,11 @@ switch and the trim, and the comparator adds its own offset, so each decision
 gives the sign of the total. This is what a fire does in operation, so the
 search cancels exactly the offsets that operation sees.
 
-The search starts at the first rising edge after rst_n is released and sets
-the six bits MSB first. A code set at a rising edge is applied by that cycle's
+rst_n clears the controller at once, and its release passes two flops, so
+the controller leaves reset at the second rising edge after the release. The
+integrator is therefore reset at code 32 for at least one whole cycle before
+the first trial is compared, however short the pulse was. The search starts
+at the next edge and sets the six bits MSB first. A code set at a rising edge is applied by that cycle's
 reset, compared at the next strobe and registered at the edge after, so each
 trial code is held for two cycles and judged on the second. A decision above
 the reference clears the trial bit. Six bits take 12 cycles.
@@ -263,8 +267,9 @@ cycle, so cycle E starts from a reset with the final code. At E+1 ready rises
 and the mask clears. The decision registered at E+1 was made against vreset
 and is dropped, so fire stays low, and from E+2 on fire is the registered
 comparator output. The first spikes are taken in the cycle that starts at
-E+1. In the benches rst_n is released 350 ns into the run, the search starts
-at the third rising edge, and ready rises 12 cycles (2.4 us) later.
+E+1. In the benches rst_n is released 50 ns into the run, before the first
+rising edge, the search starts at the third rising edge, and ready rises at
+the fifteenth (edge 14), 12 cycles (2.4 us) after the search starts.
 
 Each trim code moves the reset level by (code - 32) x 2 mV, from -64 to +62
 mV. The DAC's binary capacitors are units of Cu/2 on S, whose bottom plates
@@ -279,17 +284,36 @@ the results, over 20 mismatch samples at ss_cold and at ff_hot.
 Behavioural model
 -----------------
 
-A real-number SystemVerilog model of the analog part (neuron_model) runs with
-the controller, cycle by cycle, and serves the long spike trains that the
-transistor benches cannot reach. It contains the packet gain of each weight
-bit for either sign, a leak proportional to the membrane's distance from
-vreset (the amplifier's finite gain), a per-cycle drift, the settling residue
-of a packet, the reset level and the trim step, and the comparator's offset.
-Its noise is off unless its parameters set it. The model bench, which is
-still pending, takes these parameters from the transistor benches at each
-corner and runs the 100-cycle pattern on the model and on the transistors. The row model_agreement asks
-for the model's membrane within 2 LSB of the transistors at every compare
-instant, and its figures are in the results tables.
+A real-number SystemVerilog model of the analog part (rtl/neuron_model.sv)
+runs with the controller, cycle by cycle, and serves the long spike trains
+that the transistor benches cannot reach. Between resets it advances the
+settled membrane by::
+
+    settled += packet + drift - leak * (settled + packet - vreset)
+
+and a compare sees settled - residue * packet. A synapse's packet is the sum
+of its weight bits' gains for its sign, plus an offset for its sign when the
+weight is not zero. A reset sets the membrane to reset_level + trim_step x
+(code - 32), and the comparator fires when the membrane exceeds the reference
+(vth, or vreset in calibration) by comparator_offset. The parameters are read
+from a file, one set a corner.
+
+The model bench finds every parameter at the corner it runs at, from a
+31-cycle block simulation of the analog part without its controller. Seven
+resets with vth bisected give the reset level and the comparator's trip
+point, resets at codes 24 and 40 the trim step, one reset in calibration the
+half step that calibration leaves out, idle cycles near 0, 60 and
+120 LSB the drift and the leak, one bit at a time in both signs and one
+synapse at +15 and at -15 the gains and offsets, and a +90 LSB step the
+settling residue. It then runs the 100-cycle pattern on the whole transistor
+neuron and on the model, with the controller's own search in both, and
+compares the two membranes at every compare instant (row model_agreement, 2
+LSB). The packets bench measures the one-bit packets alone, for the row
+packet_bit_error (0.25 LSB), which a unit missing from any bit would break.
+
+Long spike trains of a million cycles a corner run on the model by ``make
+spiketrains``, and their results are in the document Long spike trains on the
+model.
 
 Ahuja's compensation at 1.8 V
 -----------------------------
@@ -398,9 +422,12 @@ schematics, against the specification's 1.3 mW). Most of it is the integrator am
 branches are set to 160 uA (tail), 80 uA (Ahuja branch) and 200 uA (output
 stage).
 
-**To be filled:** the controller's power at 5 MHz, from the flow bench's
-figure power_uw (OpenROAD's report_power on the routed controller). The run
-named in the results has no flow bench.
+The controller adds 6.35 uW at 5 MHz. That figure is OpenROAD's
+report_power on the routed controller at the typical Liberty corner, with
+spike_latch toggling in one cycle of ten (``make flow``, routed layout). The
+routed controller has 78 cells, 18 of them flip-flops, on a die of 52.6 x
+52.6 um, with 4.6 ns of setup slack and 0.20 ns of hold slack at the slow and
+fast corners with a 5% derate.
 
 Results
 -------

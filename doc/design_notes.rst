@@ -495,3 +495,54 @@ Python requirements on a fresh clone
    (scipy, which two tests import, was missing on this machine). make now
    installs requirements.txt once per build tree, records it in
    build/requirements.stamp, and keeps no pip cache, so an empty HOME works.
+
+Controller and model
+--------------------
+
+A short rst_n pulse that left the first trial unreset
+   The controller judged its first trial (code 32) on the decision made
+   just after the second edge following the release of rst_n, and that
+   decision reads the reset made while rst_n was low. A pulse from 120 to
+   180 ns after an edge covers no edge and comes after the cycle's reset
+   decision, so no reset was made, the compare read the membrane left from
+   operation (0.882 V against 0.600 V for code 32), and with an offset of
+   +11 mV the search ended on code 31 instead of 37. The logic bench counted
+   5 errors in that case (``signoff sim signoff/rioneuron.toml logic --corner
+   tt``, model). rst_n now clears the controller at once and is released
+   through two flops, so the integrator is held in reset over at least one
+   whole cycle at code 32 before the first trial is compared, and the release
+   is timed on clk. The benches release rst_n 50 ns into the run, before the
+   first edge, so the search still starts at the third edge and ready at
+   edge 14. The logic bench gives 0 errors in 28,740 checks, and the flow's
+   hold slack went from 0.21 to 0.09 ns on the new flop-to-flop path, 0.20 ns
+   with the flow's hold margin raised to 0.2 ns (``make flow``).
+
+Model parameters that were never loaded
+   The model read its parameter names into a string and matched them in a
+   case statement. Icarus compares a string in a case as a zero-width
+   vector, so no name matched, vvp printed "operand width mismatch" and
+   carried on, and the model ran with its ideal defaults (membrane on exact
+   4 mV steps). The names are now matched in an if chain, an unknown name is
+   fatal, and the model bench and the spike-train runner fail on any error
+   line from vvp, not only on a fatal one.
+
+Leak seven times too large from a residue read across phases
+   The first extraction took the settling residue as the membrane late in
+   phase 1 minus the compare value after a +105 LSB step. The membrane sits
+   about 0.3 LSB higher in hold than at the end of phase 2 (charge of the X
+   switches, returned at every phase), so this read 2331 ppm. Corrected with
+   that residue, the leak fit gave 1369 ppm and every one-bit packet came out
+   0.04 to 0.09 LSB short, which looked like an offset per active synapse.
+   The residue is now the difference of the two idle cycles after the step,
+   both read at compare instants (-225 ppm), and the leak is 253 ppm, the
+   one-bit packets within 0.01 LSB of 1, 2, 4 and 8 and the offsets below
+   0.005 LSB (characterisation deck of the model bench at ss_cold, scratch
+   run).
+
+Drift of -0.17 LSB in the packets bench
+   The packets bench first took the drift from two idle cycles after two
+   resets. The first resets after the operating point, where the membrane
+   sits at the rail, still settle by tenths of an LSB (-2.71, -2.08, -1.97,
+   -1.94 LSB at compares 1 to 4 at ss_cold), so the drift read -0.17 LSB a
+   cycle at tt and moved every packet by 0.05 LSB. Five resets now come
+   first.

@@ -131,43 +131,45 @@ PACKETS_FIRST_BIT = 7       # cycle of the first one-bit packet
 
 def characterise_cycles():
     """The model bench's sequence. Compares 1 to 7 follow resets at code 32 while
-    the deck bisects vth for the comparator's trip point, compares 9 to 11 read
-    the reset level at codes 24, 40 and 32, then come idle cycles near 0, 120 and
-    60 LSB for drift and leak, each weight bit in both signs, one synapse at +15
-    and at -15 for the offset that every active synapse adds, and a +90 LSB step
-    for the settling residue. The last cycle resets from 60 LSB, to compare
-    that reset level with the ones reached from the reset level itself."""
+    the deck bisects vth for the comparator's trip point, compares 9 to 12 read
+    the reset level at codes 24 and 40, at 32 in calibration (no half step) and
+    at 32 again, then come idle cycles near 0, 120 and 60 LSB for drift and
+    leak, each weight bit in both signs, one synapse at +15 and at -15 for the
+    offset that every active synapse adds, and a +90 LSB step for the settling
+    residue. The last cycle resets from 60 LSB, to compare that reset level
+    with the ones reached from the reset level itself."""
     reset = dict(rst_req=True, mask=True)
     cycles = [Cycle(**reset) for _ in range(8)]
-    cycles += [Cycle(code=24, **reset), Cycle(code=40, **reset), Cycle(**reset)]
-    cycles += [Cycle(), Cycle()]                                        # 11, 12
-    cycles += [Cycle(spikes=(i,)) for i in range(4)]                    # 13 to 16
-    cycles[16].weights = {0: 15, 1: 15, 2: 15, 4: 15, 5: 15, 6: 15, 7: 15}
-    cycles.append(Cycle(spikes=(0,)))                                   # 17
-    cycles.append(Cycle(spikes=(1, 2, 4, 5, 6, 7)))                     # 18
+    cycles += [Cycle(code=24, **reset), Cycle(code=40, **reset), Cycle(cal=True, **reset), Cycle(**reset)]
+    cycles += [Cycle(), Cycle()]                                        # 12, 13
+    cycles += [Cycle(spikes=(i,)) for i in range(4)]                    # 14 to 17
+    cycles[17].weights = {0: 15, 1: 15, 2: 15, 4: 15, 5: 15, 6: 15, 7: 15}
+    cycles.append(Cycle(spikes=(0,)))                                   # 18
+    cycles.append(Cycle(spikes=(1, 2, 4, 5, 6, 7)))                     # 19
     cycles.append(Cycle(weights={0: -15, 1: -15, 2: -15, 4: -1, 5: -2, 6: -4, 7: -8}))
-    cycles.append(Cycle())                                              # 20
-    cycles += [Cycle(spikes=(i,)) for i in range(4, 8)]                 # 21 to 24
-    cycles.append(Cycle(spikes=(0,)))                                   # 25
-    cycles.append(Cycle(spikes=(1, 2)))                                 # 26
-    cycles += [Cycle(), Cycle()]                                        # 27, 28
-    cycles.append(Cycle(rst_req=True))                                  # 29
+    cycles.append(Cycle())                                              # 21
+    cycles += [Cycle(spikes=(i,)) for i in range(4, 8)]                 # 22 to 25
+    cycles.append(Cycle(spikes=(0,)))                                   # 26
+    cycles.append(Cycle(spikes=(1, 2)))                                 # 27
+    cycles += [Cycle(), Cycle()]                                        # 28, 29
+    cycles.append(Cycle(rst_req=True))                                  # 30
     return cycles
 
 
 TRIP_READS = range(1, 8)        # bisection decisions
-RESET_READS = [3, 4, 5, 6, 7, 11]   # the first resets from the operating point still settle
+RESET_READS = [3, 4, 5, 6, 7, 12]   # the first resets from the operating point still settle
 CODE_READS = {24: 9, 40: 10}
-IDLE_CYCLES = [11, 12, 20, 28]
-POSITIVE_BITS = [13, 14, 15, 16]
-NEGATIVE_BITS = [21, 22, 23, 24]
-FULL_POSITIVE = 17
-FULL_NEGATIVE = 25
-BIG_STEP = 18                   # six synapses at +15
+CAL_READ = 11                   # reset level in calibration, without the half step
+IDLE_CYCLES = [12, 13, 21, 29]
+POSITIVE_BITS = [14, 15, 16, 17]
+NEGATIVE_BITS = [22, 23, 24, 25]
+FULL_POSITIVE = 18
+FULL_NEGATIVE = 26
+BIG_STEP = 19                   # six synapses at +15
 BIG_STEP_SYNAPSES = 6
-DOWN_STEP = 26                  # two synapses at -15
+DOWN_STEP = 27                  # two synapses at -15
 DOWN_STEP_SYNAPSES = 2
-RESET_FROM_LEVEL = 30           # compare after the reset from 60 LSB
+RESET_FROM_LEVEL = 31           # compare after the reset from 60 LSB
 
 
 def stop_time(cycles):

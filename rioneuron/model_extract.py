@@ -6,7 +6,8 @@ cycle without a reset by
 
     settled += packet + drift - leak * (settled + packet - vreset)
 
-and a compare sees settled - residue * packet. A synapse's packet is the sum of
+and a compare sees settled - residue * packet. A reset sets it to the reset
+level at the trim code, less the half step in calibration. A synapse's packet is the sum of
 its weight bits' gains plus an offset that every active synapse with a nonzero
 weight adds, each for its sign. The extraction inverts these equations.
 """
@@ -77,6 +78,7 @@ def parameters(v, thresholds, fired, vreset):
     settled_reads = [k for k in blocksim.TRIP_READS if k in blocksim.RESET_READS]
     comparator_offset = float(v[settled_reads].mean()) - trip
 
+    half_step = reset_level - float(v[blocksim.CAL_READ])
     low, high = v[blocksim.CODE_READS[24]], v[blocksim.CODE_READS[40]]
     trim_step = float((high - low) / 16)
     if trim_step <= 0:
@@ -113,6 +115,7 @@ def parameters(v, thresholds, fired, vreset):
         "vreset": vreset,
         "reset_level": reset_level,
         "trim_step": trim_step,
+        "half_step": half_step,
         "comparator_offset": comparator_offset,
         "drift": drift,
         "leak": leak,
@@ -129,6 +132,7 @@ def parameters(v, thresholds, fired, vreset):
         "reset_spread_mv": float(np.ptp(reset_values)) * 1e3,
         "reset_from_level_mv": (v[blocksim.RESET_FROM_LEVEL] - reset_level) * 1e3,
         "trim_step_mv": trim_step * 1e3,
+        "half_step_mv": half_step * 1e3,
         "comparator_offset_mv": comparator_offset * 1e3,
         "trip_window_mv": window * 1e3,
         "drift_lsb": drift / lsb,

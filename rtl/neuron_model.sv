@@ -27,6 +27,7 @@ module neuron_model (
     real vreset;                  // reference of the reset and of calibration
     real reset_level;             // membrane after a reset at trim code 32
     real trim_step;               // reset level per trim code
+    real half_step;               // left out of the reset level in calibration
     real comparator_offset;       // trip point above the reference
     real drift;                   // per cycle, at the reset level
     real leak;                    // fraction of (vmem - vreset) lost per cycle
@@ -73,6 +74,7 @@ module neuron_model (
         if (name == "vreset") vreset = value;
         else if (name == "reset_level") reset_level = value;
         else if (name == "trim_step") trim_step = value;
+        else if (name == "half_step") half_step = value;
         else if (name == "comparator_offset") comparator_offset = value;
         else if (name == "drift") drift = value;
         else if (name == "leak") leak = value;
@@ -127,6 +129,7 @@ module neuron_model (
         vreset = 0.6;
         reset_level = 0.6;
         trim_step = 2.0e-3;
+        half_step = 1.0e-3;
         comparator_offset = 0.0;
         drift = 0.0;
         leak = 0.0;
@@ -168,7 +171,7 @@ module neuron_model (
 
         if (reset_now) begin
             held_sample = noise_reset * normal();
-            settled = reset_level + trim_step * ($itor(trim) - 32.0) + packet;
+            settled = reset_level + trim_step * ($itor(trim) - 32.0) - (cal ? half_step : 0.0) + packet;
         end else begin
             settled += packet + drift - leak * (settled + packet - vreset);
         end

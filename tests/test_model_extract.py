@@ -10,6 +10,7 @@ VRESET = timing.VRESET
 TRUE = {
     "reset_level": 0.5925,
     "trim_step": 2.07e-3,
+    "half_step": 1.02e-3,
     "comparator_offset": 0.8e-3,
     "drift": 0.01 * LSB,
     "leak": 250e-6,
@@ -40,6 +41,7 @@ def forward(p, cycles):
         packet = sum(synapse_packet(row[i], p) for i in cycle.spikes)
         if cycle.rst_req:
             settled = p["reset_level"] + p["trim_step"] * (cycle.code - 32) + packet
+            settled -= p["half_step"] if cycle.cal else 0.0
         else:
             settled += packet + p["drift"] - p["leak"] * (settled + packet - VRESET)
         vmem = settled - p["residue"] * packet
@@ -66,6 +68,7 @@ def test_parameters_recover_the_model_that_made_the_data():
     params, figures = model_extract.parameters(v, thresholds, fired, VRESET)
     assert params["reset_level"] == pytest.approx(TRUE["reset_level"], abs=1e-9)
     assert params["trim_step"] == pytest.approx(TRUE["trim_step"], rel=1e-6)
+    assert params["half_step"] == pytest.approx(TRUE["half_step"], rel=1e-6)
     assert params["comparator_offset"] == pytest.approx(TRUE["comparator_offset"], abs=0.3e-3)
     assert params["drift"] == pytest.approx(TRUE["drift"], abs=1e-3 * LSB)
     assert params["leak"] == pytest.approx(TRUE["leak"], rel=0.02)
