@@ -13,7 +13,7 @@ PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 SIGNOFF_RUN ?= $(BUILD)/signoff/rioneuron
 
-.PHONY: all cosim layout layout-png flow pattern logic crossings datasheet spiketrains test clean
+.PHONY: all cosim layout layout-png flow pattern logic crossings headroom datasheet spiketrains test clean
 
 all: cosim layout
 
@@ -76,6 +76,13 @@ crossings: all $(PYDEPS)
 datasheet: $(PYDEPS)
 	$(PYTHON) -m rioneuron.datasheet_plots $(SIGNOFF_RUN) doc
 	$(PYTHON) -m rioneuron.datasheet_tables $(SIGNOFF_RUN) doc/datasheet.rst $(if $(COMMIT),--commit $(COMMIT))
+
+# saturation margins of the Ahuja cascode and its sink on the amplifier's schematic,
+# at the specification's three corners, outside CI
+headroom: $(PYDEPS)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim -j 1 --out $(BUILD)/headroom/$$corner headroom/headroom.toml headroom --corner $$corner || exit 1; \
+	done
 
 # A million cycles a corner on the model alone, with the parameters and noise
 # figures of the run that make test leaves (or SIGNOFF_RUN). The table goes into

@@ -12,7 +12,9 @@ vth_src vth_src 0 pwl(0 1.1 6.15u 1.1 6.151u 0.856)
 .control
 set num_threads=1
 save v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)
-tran 0.5n 10.2u
+* Steps of up to 2 ns between the clock and phase edges, which set their own;
+* a 0.5 ns cap cost a fifth more time for figures within 0.001 LSB.
+tran 2n 10.2u
 set wr_singlescale
 set wr_vecnames
 wrdata accumulate_wave.txt v(vmem) v(fire) v(ready) v(xn.strobe) v(vth) v(vdd)

@@ -84,6 +84,11 @@ module logic_tb;
         return neuron.reset_level + neuron.trim_step * ($itor(code) - 32.0);
     endfunction
 
+    // calibration resets leave out the trim DAC's half step
+    function automatic real search_level(input integer code);
+        return level(code) - neuron.half_step;
+    endfunction
+
     // One clock cycle: the decision registered at the edge, the outputs just
     // after it, new spikes at 1 ns (masked or not) and the model's own
     // decision at 3 ns.
@@ -144,7 +149,7 @@ module logic_tb;
     logic       forced;
 
     function automatic logic reads_high(input logic [5:0] trial);
-        return level(trial) - neuron.vreset > neuron.comparator_offset;
+        return search_level(trial) - neuron.vreset > neuron.comparator_offset;
     endfunction
 
     function automatic logic judges(input integer index);
@@ -170,9 +175,9 @@ module logic_tb;
 
             // each trial applied by the reset of the cycle that sets it
             if (judges(i + 1))
-                check(compared_vmem - level(one_back) < TOLERANCE && level(one_back) - compared_vmem < TOLERANCE,
+                check(compared_vmem - search_level(one_back) < TOLERANCE && search_level(one_back) - compared_vmem < TOLERANCE,
                       $sformatf("membrane %0.6f V at the compare after edge %0d, code %0d resets to %0.6f V",
-                                compared_vmem, i, one_back, level(one_back)));
+                                compared_vmem, i, one_back, search_level(one_back)));
 
             // judged trial, on the decision made after the edge before
             if (judges(i)) begin
@@ -229,16 +234,16 @@ module logic_tb;
         // final code within a trim step of the trip point, or at the end of the range
         offset = neuron.comparator_offset;
         target = neuron.vreset + offset;
-        if (target < level(0))
+        if (target < search_level(0))
             check(code === 6'd0,
                   $sformatf("offset %0.3f mV lies below the trim range, code %0d instead of 0", offset * 1e3, code));
-        else if (target >= level(63) + neuron.trim_step)
+        else if (target >= search_level(63) + neuron.trim_step)
             check(code === 6'd63,
                   $sformatf("offset %0.3f mV lies above the trim range, code %0d instead of 63", offset * 1e3, code));
         else
-            check(level(code) - target < TOLERANCE && target - level(code) < neuron.trim_step + TOLERANCE,
-                  $sformatf("code %0d resets to %0.4f mV from vreset, more than a step from the offset %0.4f mV",
-                            code, (level(code) - neuron.vreset) * 1e3, offset * 1e3));
+            check(search_level(code) - target < TOLERANCE && target - search_level(code) < neuron.trim_step + TOLERANCE,
+                  $sformatf("code %0d resets to %0.4f mV from vreset in calibration, more than a step from the offset %0.4f mV",
+                            code, (search_level(code) - neuron.vreset) * 1e3, offset * 1e3));
     endtask
 
     // Operation from edge E+2 on. The threshold is set half an LSB below the

@@ -10,7 +10,9 @@ vth_src vth_src 0 0.856
 .control
 set num_threads=1
 save i(vsupply) v(vdd_src) v(ready)
-tran 0.5n 4.95u
+* Steps of up to 2 ns between the clock and phase edges, which set their own;
+* a 0.5 ns cap cost a fifth more time for figures within 0.001 LSB.
+tran 2n 4.95u
 meas tran ready_level find v(ready) at=3.0u
 meas tran supply_current avg i(vsupply) from=2.9005u to=4.9005u
 let power_mw = -supply_current * v(vdd_src)[0] * 1000

@@ -57,7 +57,7 @@ let now = {VRESET:.6f}
 let k = 1
 let tread = {first_read:.6g}
 stop when time = $&tread
-tran 0.5n {blocksim.stop_time(cycles):.6g}
+tran 2n {blocksim.stop_time(cycles):.6g}
 while k <= {reads}
   if v(spike_latch)[length(time)-1] > {vdd / 2}
     let lo = now
@@ -96,7 +96,7 @@ def pattern_deck(header, netlist):
 .control
 set num_threads=1
 save {vectors}
-tran 0.5n {timing.edge(timing.ready_edge() + 101) + timing.PERIOD / 2:.6g}
+tran 2n {timing.edge(timing.ready_edge() + 101) + timing.PERIOD / 2:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata pattern_wave.txt {vectors}

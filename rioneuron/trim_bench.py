@@ -4,10 +4,11 @@ signoff runs this once per corner and sample with $SIGNOFF_HEADER (models,
 corner, seed) and $SIGNOFF_NETLIST (the listed cells). The neuron starts from
 rst_n, calibrates, and then integrates exactly theta in every cycle while
 ngspice bisects vth between stops: a fire raises the lower bound, a no-fire
-lowers the upper bound. A no-fire leaves the membrane unreset, so the next
-decision fires on twice theta and is dropped, and only decisions whose packet
-was integrated straight after a reset are scored. The error is the trip level
-of vth minus theta in LSB, so a positive error fires early.
+lowers the upper bound. A no-fire leaves the membrane unreset, so the spikes
+stop for the next cycle and the membrane holds theta for the next decision,
+moved only by one cycle's drift and leak (about 0.02 LSB). A fire resets it and
+the spikes return. The error is the trip level of vth minus theta in LSB, so a
+positive error fires early.
 """
 
 import os
@@ -56,7 +57,6 @@ def flatten(path, skip, seen=None):
 
 def sources(vdd):
     first = timing.ready_edge()
-    start = timing.edge(first) + timing.INPUT_DELAY
     edge = timing.EDGE
     lines = [
         f"vclk clk_src 0 pulse(0 {vdd} {timing.FIRST_EDGE:.4g} {edge:.4g} {edge:.4g} "
@@ -77,8 +77,12 @@ def sources(vdd):
         "ibias vdd ibias 10u",
         "rbias vdd ibias 5meg",
     ]
+    # Each spike is a DC source that the deck switches between stops, behind an
+    # RC that gives it a 0.5 ns edge.
     for i, weight in enumerate(WEIGHTS):
-        lines.append(f"vspike{i} spike{i}_src 0 pwl(0 0 {start:.6g} 0 {start + 0.5e-9:.6g} {vdd})")
+        lines.append(f"vspike{i} spike{i}_drive 0 dc 0")
+        lines.append(f"rspike_edge{i} spike{i}_drive spike{i}_src 1k")
+        lines.append(f"cspike_edge{i} spike{i}_src 0 0.5p")
         lines.append(f"rspike{i} spike{i}_src spike{i} 500")
         for b in range(4):
             level = vdd if (weight >> b) & 1 else 0
@@ -97,8 +101,10 @@ def control(vdd):
     first = timing.ready_edge()
     theta = timing.THETA
     lsb = timing.LSB
-    read = [timing.edge(first + 1 + j) + READ_DELAY for j in range(2 * DECISIONS + 2)]
+    start = timing.edge(first) + timing.INPUT_DELAY
+    read = [timing.edge(first + 1 + j) + READ_DELAY for j in range(DECISIONS)]
     stop_time = read[-1] + timing.PERIOD
+    spikes = "\n".join(f"  alter vspike{i} dc = $&level" for i in range(len(WEIGHTS)))
     trim_nodes = " ".join(f"v(xn.trim{b})" for b in range(5, -1, -1))
     code_lines = "\n".join(
         f"if v(xn.trim{b})[length(time)-1] > {vdd / 2}\n  let code = code + {2 ** b}\nend" for b in range(6))
@@ -111,30 +117,32 @@ let lo = {timing.VRESET + (theta - SPAN_LSB) * lsb:.6f}
 let hi = {timing.VRESET + (theta + SPAN_LSB) * lsb:.6f}
 let now = {timing.vth():.6f}
 let scored = 0
-let drop = 0
 let cycles = {first + 1}
 let fires = 0
+let level = {vdd}
+let tstart = {start:.6g}
 let tread = {read[0]:.6g}
+stop when time = $&tstart
+tran 2n {stop_time:.6g}
+{spikes.replace("  alter", "alter")}
 stop when time = $&tread
-tran 0.5n {stop_time:.6g}
+resume
 let code = 0
 {code_lines}
 while scored < {DECISIONS}
   let q = v(xn.spike_latch)[length(time)-1]
-  if drop > 0
-    let drop = 0
+  if q > {vdd / 2}
+    let lo = now
+    let fires = fires + 1
+    let level = {vdd}
   else
-    if q > {vdd / 2}
-      let lo = now
-      let fires = fires + 1
-    else
-      let hi = now
-      let drop = 1
-    end
-    let scored = scored + 1
-    let now = (lo + hi) / 2
-    alter vthsrc dc = $&now
+    let hi = now
+    let level = 0
   end
+  let scored = scored + 1
+  let now = (lo + hi) / 2
+  alter vthsrc dc = $&now
+{spikes}
   let cycles = cycles + 1
   let tread = tread + {timing.PERIOD:.6g}
   if scored < {DECISIONS}

@@ -163,7 +163,7 @@ def test_control_sources_are_inverted_for_the_fixture_inverters():
 def test_packets_deck_stops_after_its_last_read():
     deck = (model_bench.ROOT / "benches" / "packets.sp").read_text()
     stop = blocksim.stop_time(blocksim.packets_cycles())
-    assert f"tran 0.5n {stop * 1e6:.5g}u" in deck
+    assert f"tran 2n {stop * 1e6:.5g}u" in deck
 
 
 def test_compare_counts_membrane_error_and_fire_mismatches():

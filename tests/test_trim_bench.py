@@ -18,8 +18,8 @@ def test_cell_files_are_the_listed_schematics():
 
 def test_search_fits_the_cycle_budget():
     # calibration, the hand-over cycle, one cycle to integrate, then each
-    # decision one cycle, or two after a no-fire
-    worst = timing.ready_edge() + 1 + 2 * trim_bench.DECISIONS
+    # decision one cycle
+    worst = timing.ready_edge() + 1 + trim_bench.DECISIONS
     assert worst <= 30
     assert 2 * trim_bench.SPAN_LSB / 2 ** trim_bench.DECISIONS == 0.125
     assert sum(trim_bench.WEIGHTS) == timing.THETA
