@@ -546,3 +546,29 @@ Drift of -0.17 LSB in the packets bench
    -1.94 LSB at compares 1 to 4 at ss_cold), so the drift read -0.17 LSB a
    cycle at tt and moved every packet by 0.05 LSB. Five resets now come
    first.
+
+CI of 35.7 minutes with the model bench
+   The first whole run with the model bench took 35.7 minutes on 8 cores
+   (``bash .ci/run`` on a clean clone of 88358ba). signoff starts the benches
+   in the order of the specification's rows, so the model bench, whose row
+   follows the 40 trim samples, started after 20 minutes and its 117-cycle
+   transistor pattern ran on three cores alone for its last 8 minutes. Two
+   changes cut the simulated work. Every whole-neuron deck let its time step
+   grow to 2 ns between edges instead of capping it at 0.5 ns, which cut the
+   CPU time of the packets deck by a fifth with every packet within 0.001 LSB
+   (scratch runs at tt). The trim bench no longer drops the decision after a
+   no-fire: the spikes stop for one cycle, so the membrane holds theta for the
+   next decision, and a sample takes 21 cycles instead of 22 to 25 with the
+   same figures on the two samples tried (``signoff sim ... trim --corner
+   ss_cold --samples 2``).
+
+Spike-train misses counted by the compare
+   The first spike-train table counted differing compares by the cycles
+   since the ideal neuron's last fire. One late fire of the model then
+   counted twice, the second time in the run of 1 to 20 cycles that follows
+   it, and an early fire counted again at every compare until the two
+   neurons reset together. The 1-to-20 bin showed the highest rate (8e-3 at
+   tt), although the noise after 20 cycles is 0.3 LSB rms against a 3 LSB
+   margin (``make spiketrains`` on the run of 4f2d6f6). The table now counts
+   fire-free runs of the ideal neuron, each differing or not, and leaves out
+   a run that starts while the model is still out of step.

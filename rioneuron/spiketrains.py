@@ -3,8 +3,8 @@
 Seeded random patterns keep every ideal compare at least 3 LSB from threshold,
 as the bench patterns do, and plan fire-free runs of 1 to MAX_RUN cycles. The
 model runs with each corner's parameters from a model bench run and the membrane
-noise of that corner's noise bench run, and its fires are counted against the
-ideal neuron's by the number of cycles since the last fire.
+noise of that corner's noise bench run, and each fire-free run of the ideal
+neuron is checked for a fire of the model that differs.
 
 python3 -m rioneuron.spiketrains RUN_FOLDER doc/spiketrains.rst --commit HASH
 """
@@ -73,17 +73,6 @@ def make_train(rng, weights, cycles, theta=timing.THETA, max_run=MAX_RUN):
     return rows
 
 
-def since_fire(fires):
-    """Cycles integrated since the last reset at each compare. A firing compare
-    counts the whole fire-free run that it ends."""
-    last, out = 0, []
-    for k, fire in enumerate(fires):
-        out.append(max(k - last, 1))
-        if fire:
-            last = k
-    return np.array(out)
-
-
 def read_noise(path):
     try:
         text = Path(path).read_text()
@@ -145,14 +134,28 @@ def run_block(binary, folder, params, noise, seed, weights, spikes):
     return np.array([row[2] for row in rows[1:]], dtype=bool)
 
 
-def tally(lengths, ideal, model, max_run=MAX_RUN, width=BIN):
-    """Compares and differing fires by the cycles since the last fire."""
+def tally(ideal, model, max_run=MAX_RUN, width=BIN):
+    """Fire-free runs of the ideal neuron by length, and those in which the model
+    fires otherwise. A run counts only if the model also fired where it starts,
+    so one miss is not counted again in the runs that follow it."""
+    ideal = np.asarray(ideal, dtype=bool)
+    model = np.asarray(model, dtype=bool)
     edges = list(range(0, max_run + width, width))
-    table = []
-    for lo, hi in zip(edges[:-1], edges[1:]):
-        inside = (lengths > lo) & (lengths <= hi)
-        table.append((lo + 1, hi, int(inside.sum()), int((inside & (ideal != model)).sum())))
-    return table
+    counts = {lo: [0, 0] for lo in edges[:-1]}
+    skipped, last, in_step = 0, 0, True
+    for k in np.flatnonzero(ideal):
+        length = int(k - last)
+        wrong = bool(np.any(model[last + 1:k + 1] != ideal[last + 1:k + 1]))
+        if not in_step:
+            skipped += 1
+        elif 0 < length <= max_run:
+            bucket = counts[((length - 1) // width) * width]
+            bucket[0] += 1
+            bucket[1] += int(wrong)
+        in_step = bool(model[k])
+        last = int(k)
+    table = [(lo + 1, lo + width, runs, wrong) for lo, (runs, wrong) in counts.items()]
+    return table, skipped
 
 
 def corner_runs(run_folder, corner, seed, cycles, work):
@@ -165,14 +168,17 @@ def corner_runs(run_folder, corner, seed, cycles, work):
         weights = make_weights(rng)
         spikes = make_train(rng, weights, min(BLOCK, cycles - block))
         ideal, _ = ideal_neuron(weights, spikes, timing.THETA)
-        lengths = since_fire(ideal)
         for case, with_noise in (("noise", True), ("noiseless", False)):
             fires = run_block(binary, work, params, noise if with_noise else None, seed + block, weights, spikes)
-            results[case].append((lengths, ideal, fires))
+            results[case].append(tally(ideal, fires))
     merged = {}
     for case, parts in results.items():
-        lengths, ideal, fires = (np.concatenate(column) for column in zip(*parts))
-        merged[case] = tally(lengths, ideal, fires)
+        rows = [list(row) for row in parts[0][0]]
+        for table, _ in parts[1:]:
+            for row, more in zip(rows, table):
+                row[2] += more[2]
+                row[3] += more[3]
+        merged[case] = ([tuple(row) for row in rows], sum(skipped for _, skipped in parts))
     return merged, noise
 
 
@@ -183,8 +189,8 @@ def table_text(results, commit, run_folder, cycles, seed):
         "",
         f"Model runs of {cycles:,} cycles a corner (seed {seed}), with the parameters of each corner's",
         f"model bench and the noise of its noise bench, both from the run folder {run_folder}",
-        f"of commit {commit}. Differing fires are counted against the ideal neuron, by the",
-        "number of cycles since the last fire at the compare.",
+        f"of commit {commit}. A fire-free run of the ideal neuron counts as differing when the",
+        "model fires otherwise at any of its compares, the firing one included.",
         "",
     ]
     for corner, (tables, noise) in results.items():
@@ -192,14 +198,22 @@ def table_text(results, commit, run_folder, cycles, seed):
             f"{corner} (reset sample {noise['caz_sample_uv']:.1f} uV, per-cycle {noise['cycle_uv']:.1f} uV rms,"
             " estimates from .noise)",
             "",
-            "=================  ==========  ===================  ======================",
-            "Cycles since fire  Compares    Differing, noise     Differing, noiseless",
-            "=================  ==========  ===================  ======================",
+            "=================  ==========  ========================  ========================",
+            "Fire-free run      Runs        Differing, noise          Differing, noiseless",
+            "=================  ==========  ========================  ========================",
         ]
-        for (lo, hi, count, wrong), (_, _, _, clean) in zip(tables["noise"], tables["noiseless"]):
-            rate = f"{wrong} ({wrong / count:.2e})" if count else "0"
-            lines.append(f"{f'{lo} to {hi}':<17}  {count:<10}  {rate:<19}  {clean:<22}")
-        lines += ["=================  ==========  ===================  ======================", ""]
+        (noisy, noisy_skipped), (clean, clean_skipped) = tables["noise"], tables["noiseless"]
+        for (lo, hi, runs, wrong), (_, _, clean_runs, clean_wrong) in zip(noisy, clean):
+            noisy_text = f"{wrong} of {runs}" + (f" ({wrong / runs:.1e})" if runs else "")
+            clean_text = f"{clean_wrong} of {clean_runs}"
+            lines.append(f"{f'{lo} to {hi} cycles':<17}  {runs:<10}  {noisy_text:<24}  {clean_text:<24}")
+        lines += [
+            "=================  ==========  ========================  ========================",
+            "",
+            f"Runs left out because the model was still out of step from an earlier miss: {noisy_skipped} with"
+            f" noise, {clean_skipped} without.",
+            "",
+        ]
     lines.append(END)
     return "\n".join(lines)
 

@@ -12,22 +12,19 @@ def test_trains_keep_the_margin_and_plan_long_runs():
     spikes = spiketrains.make_train(rng, weights, 5000, max_run=60)
     fires, membrane = ideal_neuron(weights, spikes, timing.THETA)
     assert np.all(np.abs(membrane - timing.THETA) >= 3)
-    lengths = spiketrains.since_fire(fires)
-    assert lengths[fires].max() > 40
-    assert lengths.max() <= 60 + 1
+    runs = np.diff(np.concatenate([[0], np.flatnonzero(fires)]))
+    assert runs.max() > 40 and runs.max() <= 60
 
 
-def test_since_fire_counts_from_each_reset():
-    fires = np.array([False, False, True, False, True, True, False])
-    assert list(spiketrains.since_fire(fires)) == [1, 1, 2, 1, 2, 1, 1]
-
-
-def test_tally_bins_by_run_length_and_counts_both_kinds_of_miss():
-    lengths = np.array([1, 5, 21, 25, 40])
-    ideal = np.array([False, True, False, True, False])
-    model = np.array([False, False, True, True, False])
-    table = spiketrains.tally(lengths, ideal, model, max_run=40, width=20)
-    assert table == [(1, 20, 2, 1), (21, 40, 3, 1)]
+def test_tally_counts_runs_and_leaves_out_those_after_a_miss():
+    ideal = np.array([False, False, True, False, True, False, False, False, True, False, True])
+    model = np.array([False, False, True, False, False, True, False, False, True, False, True])
+    # runs end at 2 (2 cycles), 4 (2), 8 (4, model out of step), 10 (2)
+    table, skipped = spiketrains.tally(ideal, model, max_run=4, width=2)
+    assert table == [(1, 2, 3, 1), (3, 4, 0, 0)]
+    assert skipped == 1
+    table, skipped = spiketrains.tally(ideal, ideal, max_run=4, width=2)
+    assert table == [(1, 2, 3, 0), (3, 4, 1, 0)] and skipped == 0
 
 
 def test_noise_figures_must_all_be_there(tmp_path):
