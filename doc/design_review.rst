@@ -116,9 +116,11 @@ A second reading of the plan found three more cases. All three held.
        scores every decision keeps the membrane of a no-fire and fires on the
        next trial anyway, so a neuron 5 LSB late can read as 0.7 LSB off.
      - high
-     - Only decisions whose packet was integrated straight after a reset are
-       scored. The decision after a no-fire fires on twice theta and is
-       dropped.
+     - The first fix scored only decisions whose packet was integrated
+       straight after a reset and dropped the decision after a no-fire. The
+       bench now stops the spikes for the cycle after a no-fire instead, so
+       the membrane holds theta (less one cycle's leak and drift, about 0.02
+       LSB) and the next decision is scored too, at 21 cycles a sample.
      - trim bench (fires_scored, cycles)
    * - S2
      - A valid pattern may run 95 cycles without a fire. Drift and finite-gain
@@ -249,3 +251,27 @@ states the longest fire-free run that the noise allows.
      - The null pair's fixed gate at a lower reference. Set aside with the
        revision.
      - Not applicable.
+
+The controller was read again once its logic bench existed, which found one
+more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A pulse of rst_n from 120 to 180 ns after a clk edge covers no edge and
+       comes after that cycle's reset decision, so no reset is made at code
+       32. The first trial then reads the membrane left from operation, and
+       at +11 mV of offset the search ends on code 31 instead of 37.
+     - medium
+     - rst_n clears the controller at once and is released through two
+       flops, so the integrator is reset for at least one whole cycle before
+       the first trial. The benches release rst_n before the first edge, so
+       the search still starts at the third edge.
+     - logic bench (second rst_n, short pulses); rtl/neuron_ctrl.sv
