@@ -38,7 +38,9 @@ commit 4f2d6f6 with an empty HOME. The whole CI run took 25.9 minutes on 8
 cores, of which 25.6 minutes are the neuron's sign-off (its spec and its
 faults), and both configurations end in SIGNOFF PASS. "Worst" is the worst
 figure over the corners tt, ss_cold (1.71 V, 0 C) and ff_hot (1.89 V, 85 C),
-and over 20 mismatch samples a corner where the row has them.
+and over 20 mismatch samples a corner where the row has them. Commit 6db9b84,
+which changes only documents and the spike-train script after 4f2d6f6,
+passed the same CI run in 28.7 minutes with an identical table.
 
 ota_core (bias and amplifier) is drawn, so every bench simulates its
 extracted layout. The loop, ota_dc, settle and noise benches hold ota_core
@@ -184,7 +186,7 @@ The tests build everything from source (the controller for d_cosim and the
 layout of ota_core), run the unit tests and then the whole sign-off of both
 configurations at once, signoff/ota_core.toml (the drawn amplifier alone)
 and signoff/rioneuron.toml (the neuron), each to its own log in build/test/,
-which is printed when both end. This is what CI runs, in about 26 minutes on
+which is printed when both end. This is what CI runs, in 26 to 29 minutes on
 8 cores:
 
     make test
