@@ -3,10 +3,10 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from rioneuron import generated
 
 START = ".. generated crossings table: start"
 END = ".. generated crossings table: end"
@@ -17,16 +17,8 @@ class CrossingsError(ValueError):
     """A crossing run whose figures cannot be tabled."""
 
 
-def load_config(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingsError(f"cannot read {path}: {error}") from error
-
-
 def read_config(path):
-    config = load_config(path)
+    config = generated.load_toml(path, CrossingsError)
     corners = [corner["name"] for corner in config.get("corner", [])]
     benches = [bench["name"] for bench in config.get("bench", [])]
     rows = []
@@ -134,7 +126,7 @@ def collect(config, runs):
 
 def drawn_cells(path):
     """Cells that the configuration simulates from their extracted layout."""
-    config = load_config(path)
+    config = generated.load_toml(path, CrossingsError)
     return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
 
 
@@ -182,27 +174,6 @@ def render(config, corners, rows, results, commit):
     return "\n".join(lines) + "\n"
 
 
-def replace_block(text, block, path):
-    start = text.find(START)
-    end = text.find(END)
-    if start < 0 or end < start or text.count(START) != 1 or text.count(END) != 1:
-        raise CrossingsError(f"{path}: needs exactly one pair of generated markers")
-    after = text[end + len(END):]
-    return text[:start] + block + after.removeprefix("\n")
-
-
-def head_commit(document):
-    def git(*args):
-        return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout.strip()
-
-    try:
-        commit = git("rev-parse", "--short", "HEAD")
-        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", f":!{document}")
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise CrossingsError(f"cannot read the commit: {error}") from error
-    return f"{commit} with uncommitted changes" if changed else commit
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -226,17 +197,14 @@ def main(argv=None):
             return 0
 
         if args.command == "commit":
-            print(head_commit(args.document))
+            print(generated.head_commit(args.document, CrossingsError))
             return 0
 
         corners, rows, results = collect(args.config, args.runs)
-        commit = args.commit or head_commit(args.document)
+        commit = args.commit or generated.head_commit(args.document, CrossingsError)
         document = Path(args.document)
-        try:
-            text = document.read_text()
-        except OSError as error:
-            raise CrossingsError(f"cannot read {document}: {error}") from error
-        document.write_text(replace_block(text, render(args.config, corners, rows, results, commit), document))
+        block = render(args.config, corners, rows, results, commit)
+        generated.replace_block(document, START, END, block, CrossingsError)
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -5,13 +5,11 @@ import csv
 import math
 import re
 import statistics
-import subprocess
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
-from rioneuron import measure, timing
+from rioneuron import generated, measure, timing
 from rioneuron.datasheet_plots import PLOTS
 from rioneuron.membrane_noise import NoiseError, longest_run, rms_after
 
@@ -38,14 +36,6 @@ class TableError(ValueError):
 
 # configuration
 
-def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path}: {error}") from error
-
-
 def read_config(path, included=False):
     """Corners, benches, rows and drawn cells of a configuration and the files it includes.
 
@@ -53,7 +43,7 @@ def read_config(path, included=False):
     others the project's own. Included paths are relative to the project's root,
     as signoff takes them, so this runs from there.
     """
-    data = load_toml(path)
+    data = generated.load_toml(path, TableError)
     config = {"corners": [], "benches": {}, "rows": [], "drawn": []}
     names = data.get("include", [])
     for name in [names] if isinstance(names, str) else names:
@@ -358,7 +348,7 @@ def figure_block(name, caption):
 def render(run, config, figures, commit):
     corners = series(config["corners"])
     drawn = series(config["drawn"]) if config["drawn"] else "no block"
-    run_name = display(run)
+    run_name = generated.run_name(run)
 
     def netlist(bench):
         words = set()
@@ -441,46 +431,12 @@ def render(run, config, figures, commit):
     return "\n".join(lines) + "\n"
 
 
-def display(run):
-    """The run folder from its build/ part on, which reads the same in any clone."""
-    parts = Path(run).resolve().parts
-    if "build" in parts:
-        at = len(parts) - 1 - parts[::-1].index("build")
-        return "/".join(parts[at:])
-    return str(run)
-
-
-def replace_block(text, block, path):
-    if text.count(START) != 1 or text.count(END) != 1 or text.find(END) < text.find(START):
-        raise TableError(f"{path}: needs exactly one pair of generated markers")
-    before = text[:text.find(START)]
-    after = text[text.find(END) + len(END):]
-    return before + block + after.removeprefix("\n")
-
-
-def head_commit():
-    def git(*args):
-        return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout.strip()
-
-    # the datasheet and its plots are this command's output, so their changes do not count
-    try:
-        commit = git("rev-parse", "--short", "HEAD")
-        changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc")
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TableError(f"cannot read the commit: {error}") from error
-    return f"{commit} with uncommitted changes" if changed else commit
-
-
 def write(run, document, config_path, commit=None):
     config = read_config(config_path)
     figures = read_values(Path(run) / "spec" / "values.csv", config)
-    block = render(run, config, figures, commit or head_commit())
-    document = Path(document)
-    try:
-        text = document.read_text()
-    except OSError as error:
-        raise TableError(f"cannot read {document}: {error}") from error
-    document.write_text(replace_block(text, block, document))
+    # the datasheet and its plots are this command's output, so their changes do not count
+    block = render(run, config, figures, commit or generated.head_commit("doc", TableError))
+    generated.replace_block(document, START, END, block, TableError)
 
 
 def main(argv=None):

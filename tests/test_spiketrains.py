@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rioneuron import spiketrains, timing
+from rioneuron import generated, spiketrains, timing
 from rioneuron.measure import ideal_neuron
 from rioneuron.pattern import make_weights
 
@@ -49,7 +49,11 @@ def test_table_needs_its_markers(tmp_path):
     doc = tmp_path / "doc.rst"
     doc.write_text("no markers\n")
     with pytest.raises(spiketrains.TrainError):
-        spiketrains.write_table(doc, "x")
+        generated.replace_block(doc, spiketrains.START, spiketrains.END, "x", spiketrains.TrainError)
     doc.write_text(f"a\n{spiketrains.START}\nold\n{spiketrains.END}\nb\n")
-    spiketrains.write_table(doc, f"{spiketrains.START}\nnew\n{spiketrains.END}")
+    generated.replace_block(doc, spiketrains.START, spiketrains.END,
+                            f"{spiketrains.START}\nnew\n{spiketrains.END}\n", spiketrains.TrainError)
     assert doc.read_text() == f"a\n{spiketrains.START}\nnew\n{spiketrains.END}\nb\n"
+    (tmp_path / "gone.rst").unlink(missing_ok=True)
+    with pytest.raises(spiketrains.TrainError):
+        generated.replace_block(tmp_path / "gone.rst", spiketrains.START, spiketrains.END, "x", spiketrains.TrainError)
