@@ -24,7 +24,7 @@ module logic_tb;
     localparam real VTH_LOW = 0.3;
     localparam real TOLERANCE = 1.0e-9;
 
-    logic        clk = 1'b0;
+    logic        clk;
     logic        rst_n = 1'b1;
     logic [7:0]  spike = 8'h00;
     logic [31:0] weight = 32'h0;
@@ -34,24 +34,10 @@ module logic_tb;
     logic [5:0]  trim;
     real         vmem;
 
-    neuron_ctrl controller (
-        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready
+    neuron_pair #(.PERIOD(PERIOD), .FIRST_EDGE(FIRST_EDGE)) pair (
+        .rst_n, .spike, .weight, .sign, .vth, .clk, .spike_latch, .trim, .cal,
+        .rst_req, .mask, .fire, .ready, .vmem
     );
-
-    neuron_model neuron (
-        .clk, .spike, .weight, .sign, .trim, .cal, .rst_req, .mask, .vth,
-        .spike_latch, .vmem
-    );
-
-    initial begin
-        #(FIRST_EDGE);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
 
     // bookkeeping
     integer errors = 0;
@@ -81,12 +67,12 @@ module logic_tb;
     endfunction
 
     function automatic real level(input integer code);
-        return neuron.reset_level + neuron.trim_step * ($itor(code) - 32.0);
+        return pair.neuron.reset_level + pair.neuron.trim_step * ($itor(code) - 32.0);
     endfunction
 
     // calibration resets leave out the trim DAC's half step
     function automatic real search_level(input integer code);
-        return level(code) - neuron.half_step;
+        return level(code) - pair.neuron.half_step;
     endfunction
 
     // One clock cycle: the decision registered at the edge, the outputs just
@@ -149,7 +135,7 @@ module logic_tb;
     logic       forced;
 
     function automatic logic reads_high(input logic [5:0] trial);
-        return search_level(trial) - neuron.vreset > neuron.comparator_offset;
+        return search_level(trial) - pair.neuron.vreset > pair.neuron.comparator_offset;
     endfunction
 
     function automatic logic judges(input integer index);
@@ -232,18 +218,18 @@ module logic_tb;
                         compared_vmem, code, level(code)));
 
         // final code within a trim step of the trip point, or at the end of the range
-        offset = neuron.comparator_offset;
-        target = neuron.vreset + offset;
+        offset = pair.neuron.comparator_offset;
+        target = pair.neuron.vreset + offset;
         if (target < search_level(0))
             check(code === 6'd0,
                   $sformatf("offset %0.3f mV lies below the trim range, code %0d instead of 0", offset * 1e3, code));
-        else if (target >= search_level(63) + neuron.trim_step)
+        else if (target >= search_level(63) + pair.neuron.trim_step)
             check(code === 6'd63,
                   $sformatf("offset %0.3f mV lies above the trim range, code %0d instead of 63", offset * 1e3, code));
         else
-            check(search_level(code) - target < TOLERANCE && target - search_level(code) < neuron.trim_step + TOLERANCE,
+            check(search_level(code) - target < TOLERANCE && target - search_level(code) < pair.neuron.trim_step + TOLERANCE,
                   $sformatf("code %0d resets to %0.4f mV from vreset in calibration, more than a step from the offset %0.4f mV",
-                            code, (search_level(code) - neuron.vreset) * 1e3, offset * 1e3));
+                            code, (search_level(code) - pair.neuron.vreset) * 1e3, offset * 1e3));
     endtask
 
     // Operation from edge E+2 on. The threshold is set half an LSB below the
@@ -258,7 +244,7 @@ module logic_tb;
               $sformatf("the decision after E+1 is %b, the ideal neuron gives %b", compared, predicted));
         membrane_units = 0;
         driven = units(spike);
-        vth = level(code) - neuron.comparator_offset + LSB * (THETA - 0.5);
+        vth = level(code) - pair.neuron.comparator_offset + LSB * (THETA - 0.5);
         fires = 0;
         quiet = 0;
 
@@ -304,9 +290,9 @@ module logic_tb;
         rst_n = 1'b0;
         #0.01;
         expect_reset_values("at once after rst_n fell between edges");
-        neuron.reset_level = reset_level;
-        neuron.trim_step = trim_step;
-        neuron.comparator_offset = offset;
+        pair.neuron.reset_level = reset_level;
+        pair.neuron.trim_step = trim_step;
+        pair.neuron.comparator_offset = offset;
         cycle();
         expect_reset_values("after an edge in reset");
         wait_after_edge(RELEASE_DELAY);
@@ -355,6 +341,23 @@ module logic_tb;
                  reset_level, trim_step * 1e3, OFFSETS, offsets[0], offsets[OFFSETS - 1], low_code, high_code);
     endtask
 
+    // a second rst_n: falls at a time after an edge, clearing every output at once
+    task automatic assert_reset(input real after);
+        wait_after_edge(after);
+        rst_n = 1'b0;
+        #0.01;
+        expect_reset_values("at once after rst_n fell");
+    endtask
+
+    // ... and rises again, after which the search must find the first code
+    task automatic release_and_search_again(input real after, input logic [5:0] first_code);
+        wait_after_edge(after);
+        rst_n = 1'b1;
+        run_search();
+        check(code === first_code, $sformatf("the search ended on %0d, the first on %0d", code, first_code));
+        operate(STREAM_CYCLES);
+    endtask
+
     // Second rst_n during operation, between edges and across an edge: the
     // search runs again and must find the same code.
     task automatic second_reset();
@@ -368,35 +371,21 @@ module logic_tb;
 
         // between edges, held over three edges while the comparator fires
         scene = "second rst_n between edges";
-        wait_after_edge(ASSERT_DELAY);
-        rst_n = 1'b0;
-        #0.01;
-        expect_reset_values("at once after rst_n fell");
+        assert_reset(ASSERT_DELAY);
         for (int n = 0; n < 3; n++) begin
             cycle();
             expect_reset_values($sformatf("after edge %0d in reset", n));
             check(registered === 1'b1 || n < 2,
                   $sformatf("no decision fired at edge %0d in reset, so the hold against a fire is void", n));
         end
-        wait_after_edge(RELEASE_DELAY);
-        rst_n = 1'b1;
-        run_search();
-        check(code === first_code, $sformatf("the search ended on %0d, the first on %0d", code, first_code));
-        operate(STREAM_CYCLES);
+        release_and_search_again(RELEASE_DELAY, first_code);
 
         // across an edge
         scene = "second rst_n across an edge";
-        wait_after_edge(PERIOD - 10.0);
-        rst_n = 1'b0;
-        #0.01;
-        expect_reset_values("at once after rst_n fell");
+        assert_reset(PERIOD - 10.0);
         cycle();
         expect_reset_values("after the edge in reset");
-        wait_after_edge(20.0);
-        rst_n = 1'b1;
-        run_search();
-        check(code === first_code, $sformatf("the search ended on %0d, the first on %0d", code, first_code));
-        operate(STREAM_CYCLES);
+        release_and_search_again(20.0, first_code);
     endtask
 
     // Second rst_n shorter than a cycle, between two edges: one over the
@@ -412,26 +401,12 @@ module logic_tb;
         first_code = code;
 
         scene = "short rst_n from 5 to 95 ns after an edge";
-        wait_after_edge(5.0);
-        rst_n = 1'b0;
-        #0.01;
-        expect_reset_values("at once after rst_n fell");
-        wait_after_edge(95.0);
-        rst_n = 1'b1;
-        run_search();
-        check(code === first_code, $sformatf("the search ended on %0d, the first on %0d", code, first_code));
-        operate(STREAM_CYCLES);
+        assert_reset(5.0);
+        release_and_search_again(95.0, first_code);
 
         scene = "short rst_n from 120 to 180 ns after an edge";
-        wait_after_edge(120.0);
-        rst_n = 1'b0;
-        #0.01;
-        expect_reset_values("at once after rst_n fell");
-        wait_after_edge(180.0);
-        rst_n = 1'b1;
-        run_search();
-        check(code === first_code, $sformatf("the search ended on %0d, the first on %0d", code, first_code));
-        operate(STREAM_CYCLES);
+        assert_reset(120.0);
+        release_and_search_again(180.0, first_code);
     endtask
 
     initial begin
@@ -445,7 +420,7 @@ module logic_tb;
         rst_n = 1'b0;
         #0.01;
         expect_reset_values("at once after rst_n fell");
-        neuron.comparator_offset = 11.0e-3;
+        pair.neuron.comparator_offset = 11.0e-3;
         watch_trim = 1'b1;
         #(RST_RELEASE - $realtime);
         rst_n = 1'b1;

@@ -17,7 +17,7 @@ module model_run;
     localparam real INPUT_DELAY = 1.0;
     localparam real READ_DELAY = 5.0;
 
-    logic        clk = 1'b0;
+    logic        clk;
     logic        rst_n = 1'b1;
     logic [7:0]  spike = 8'h00;
     logic [31:0] weight = 32'h0;
@@ -27,24 +27,10 @@ module model_run;
     logic [5:0]  trim;
     real         vmem;
 
-    neuron_ctrl controller (
-        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready
+    neuron_pair #(.PERIOD(PERIOD), .FIRST_EDGE(FIRST_EDGE)) pair (
+        .rst_n, .spike, .weight, .sign, .vth, .clk, .spike_latch, .trim, .cal,
+        .rst_req, .mask, .fire, .ready, .vmem
     );
-
-    neuron_model neuron (
-        .clk, .spike, .weight, .sign, .trim, .cal, .rst_req, .mask, .vth,
-        .spike_latch, .vmem
-    );
-
-    initial begin
-        #(FIRST_EDGE);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
 
     initial begin
         #(RST_FALL) rst_n = 1'b0;

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = {
     "logic": {
-        "sources": ["rtl/neuron_ctrl.sv", "rtl/neuron_model.sv", "benches/logic_tb.sv"],
+        "sources": ["rtl/neuron_ctrl.sv", "rtl/neuron_model.sv", "benches/neuron_pair.sv", "benches/logic_tb.sv"],
         "top": "logic_tb",
         "figure": "errors",
     },

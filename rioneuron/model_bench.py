@@ -29,7 +29,7 @@ PATTERN = CASES / "pattern_100.txt"
 PATTERN_SOURCES = CASES / "pattern_100.sp"
 VRESET = timing.VRESET
 TRIP_WINDOW = 32e-3         # trip searched over the reset reference +/- 32 mV
-RTL = ["rtl/neuron_ctrl.sv", "rtl/neuron_model.sv", "benches/model_run.sv"]
+RTL = ["rtl/neuron_ctrl.sv", "rtl/neuron_model.sv", "benches/neuron_pair.sv", "benches/model_run.sv"]
 
 
 def netlist_lines(header, netlist, title):
