@@ -539,6 +539,22 @@ Leak seven times too large from a residue read across phases
    0.005 LSB (characterisation deck of the model bench at ss_cold, scratch
    run).
 
+Model search one code off at ss_cold
+   The first model bench at ss_cold ended its search on code 34 against the
+   transistors' 35 (max_error_lsb 0.55, ``signoff sim signoff/rioneuron.toml
+   model --corner ss_cold``). The trim DAC adds its half step only in
+   operation, and the model took the reset level measured in operation for
+   the search too, so its calibration compares read 1 mV high. The
+   characterisation now reads one reset in calibration, the model leaves the
+   half step out while cal is high, and the codes agree at all three corners
+   (36, 35 and 38 in the CI run of 4f2d6f6).
+
+Logic bench unaware of the half step
+   Once the model left the half step out in calibration, the logic bench
+   still expected each trial's membrane at the full reset level and counted
+   991 errors in the CI run of 88358ba. Its search checks now use the
+   calibration level, and it counts 0 errors in 28,745 checks.
+
 Drift of -0.17 LSB in the packets bench
    The packets bench first took the drift from two idle cycles after two
    resets. The first resets after the operating point, where the membrane
