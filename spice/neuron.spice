@@ -1,9 +1,8 @@
 * rioneuron top: the analog part (blocks, reference mux, reset gate), and the controller
 
-* Only the integrator is included. The listed cells (synapse, trimdac, comparator, phasegen
-* and ota_core) come with the netlist of each run, and a second copy of a cell's helper
-* subcircuits would be a duplicate definition.
-.include integrator.spice
+* Nothing is included. The listed cells (charge_core, ota_core, comparator and phasegen)
+* come with the netlist of each run, and a second copy of a cell's helper subcircuits
+* would be a duplicate definition.
 
 * minimum inverter for the controller's bridged outputs
 .subckt neuron_inv vdd vss a y
@@ -27,17 +26,16 @@ XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xphase vdd vss clk phi1 phi1e phi2 phi2e phi1r strobe phasegen
 xcomp vdd vss vmem ref strobe spike_latch spike_latchb comparator
 
-* integrator, trim and synapses
-xint vdd vss ibias vreset x s vmem phi1e phi2e reset integrator
-xtrim vdd vss s vreset trim5 trim4 trim3 trim2 trim1 trim0 reset cal trimdac
-xsyn0 vdd vss x vreset spike0 w0_3 w0_2 w0_1 w0_0 s0 mask phi1 phi2 synapse
-xsyn1 vdd vss x vreset spike1 w1_3 w1_2 w1_1 w1_0 s1 mask phi1 phi2 synapse
-xsyn2 vdd vss x vreset spike2 w2_3 w2_2 w2_1 w2_0 s2 mask phi1 phi2 synapse
-xsyn3 vdd vss x vreset spike3 w3_3 w3_2 w3_1 w3_0 s3 mask phi1 phi2 synapse
-xsyn4 vdd vss x vreset spike4 w4_3 w4_2 w4_1 w4_0 s4 mask phi1 phi2 synapse
-xsyn5 vdd vss x vreset spike5 w5_3 w5_2 w5_1 w5_0 s5 mask phi1 phi2 synapse
-xsyn6 vdd vss x vreset spike6 w6_3 w6_2 w6_1 w6_0 s6 mask phi1 phi2 synapse
-xsyn7 vdd vss x vreset spike7 w7_3 w7_2 w7_1 w7_0 s7 mask phi1 phi2 synapse
+* integrator amplifier, and the charge core around it (synapses, Cf, Caz, switches, trim DAC)
+xamp vdd vss ibias vreset n vmem ota_core
+xcharge vdd vss vreset
++ spike7 spike6 spike5 spike4 spike3 spike2 spike1 spike0
++ w7_3 w7_2 w7_1 w7_0 s7 w6_3 w6_2 w6_1 w6_0 s6
++ w5_3 w5_2 w5_1 w5_0 s5 w4_3 w4_2 w4_1 w4_0 s4
++ w3_3 w3_2 w3_1 w3_0 s3 w2_3 w2_2 w2_1 w2_0 s2
++ w1_3 w1_2 w1_1 w1_0 s1 w0_3 w0_2 w0_1 w0_0 s0
++ mask phi1 phi2 phi1e phi2e reset
++ trim5 trim4 trim3 trim2 trim1 trim0 cal s n vmem charge_core
 
 * reference mux: vreset during calibration, vth in operation
 * The StrongARM kicks its inputs as the tail node rises. vmem is held by the
@@ -61,8 +59,6 @@ XMg7 reset resetb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 XMg8 reset resetb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * estimated wire loads
-cw_x x vss 60f
-cw_s s vss 30f
 cw_vmem vmem vss 30f
 cw_ref ref vss 15f
 cw_reset reset vss 10f

@@ -86,20 +86,4 @@ XCbit1a x plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCbit1b x plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCbit0a x plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* estimated wire loads
-* Bottom plates (metal3) see the substrate at about 12 aF/um2 plus 41 aF/um of edge.
-cw_bottom3 plate3 vss 2.2f
-cw_bottom2 plate2 vss 1.3f
-cw_bottom1 plate1 vss 0.8f
-cw_bottom0 plate0 vss 0.5f
-
-* local nets and the top-plate strap within the cell
-cw_switched switched vss 3f
-cw_common common vss 1f
-cw_level1 level1 vss 1f
-cw_level2 level2 vss 1f
-cw_active active vss 1f
-cw_idle idle vss 1f
-cw_x x vss 2f
-
 .ends synapse

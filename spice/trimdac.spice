@@ -104,24 +104,4 @@ XMhalfuprest half_up cal vreset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XChalfdown s half_down sky130_fd_pr__cap_mim_m3_1 w=1.425 l=1.425
 XChalfup s half_up sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
-* estimated wire loads
-* Bottom plates (metal3) are taken as about 0.3 fF for a lone half unit and 0.12 fF for each
-* unit in a shared plate.
-cw_bottom5 plate5 vss 4f
-cw_bottom4 plate4 vss 2f
-cw_bottom3 plate3 vss 1.1f
-cw_bottom2 plate2 vss 0.6f
-cw_bottom1 plate1 vss 0.45f
-cw_bottom0 plate0 vss 0.3f
-cw_bottom_oppose oppose vss 4f
-cw_bottom_half_down half_down vss 0.3f
-cw_bottom_half_up half_up vss 0.25f
-
-* local nets and the top-plate strap within the cell
-cw_drive drive vss 5f
-cw_oppose oppose vss 3f
-cw_rst_late rst_late vss 1f
-cw_release release vss 1f
-cw_s s vss 3f
-
 .ends trimdac

@@ -1,6 +1,4 @@
-* Switched-capacitor integrator with offset storage
-
-* ota_core is a listed cell, so it comes with the netlist of each run and is not included here.
+* Integrator network: Cf, Caz, the X, S and N switches and their drivers
 
 * ten unit capacitors
 .subckt integrator_ten_units top bottom
@@ -16,13 +14,6 @@ XC8 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC9 top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends integrator_ten_units
 
-.subckt integrator vdd vss ibias vreset x s vmem phi1e phi2e reset
-Xamp vdd vss ibias vreset n vmem ota_core
-Xnetwork vdd vss vreset x s n vmem phi1e phi2e reset integrator_network
-.ends integrator
-
-* Everything but the amplifier sits in its own subcircuit, so the loop bench can break the
-* loop between the amplifier output and vmem with the same netlist.
 .subckt integrator_network vdd vss vreset x s n vmem phi1e phi2e reset
 
 * Cf, 150 units, bottom plates on vmem
@@ -109,13 +100,5 @@ XMr3n gd gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMr3p gd gn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr4n gs gd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr4p gs gd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads (estimates), with 0.4 fF of bottom plate to substrate per unit
-cw_cf_bottom vmem vss 60f
-cw_caz_bottom s vss 128f
-cw_vmem vmem vss 20f
-cw_s s vss 15f
-cw_x x vss 10f
-cw_n n vss 3f
 
 .ends integrator_network
