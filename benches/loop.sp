@@ -1,13 +1,12 @@
 Integrator loop gain in the integrate, hold and reset phases
 
-.include spice/integrator.spice
-.include benches/integrator_loads.spice
+.include benches/integrator_copy.spice
 
 vdd vdd 0 {vdd}
 
 * Each phase has its own copy of the integrator with the switches held static. The loop is
 * opened between the amplifier output (out) and vmem by a series source and a shunt
-* current source, which are driven in turn. The synapse stand-in has its plates on vss.
+* current source, which are driven in turn.
 * In integrate and hold, N and S have no DC path, so 1 Gohm resistors (corner near 200 Hz,
 * below the sweep) stand in for the charge they hold.
 
@@ -22,12 +21,13 @@ vphi2e_integrate phi2e_integrate_source 0 {vdd}
 rphi2e_integrate phi2e_integrate_source phi2e_integrate 1k
 vrst_integrate reset_integrate_source 0 0
 rrst_integrate reset_integrate_source reset_integrate 1k
-Xamp_integrate vdd 0 ibias_integrate vreset_integrate n_integrate out_integrate ota_core
+vphi1_integrate phi1_integrate_source 0 0
+rphi1_integrate phi1_integrate_source phi1_integrate 1k
+vphi2_integrate phi2_integrate_source 0 {vdd}
+rphi2_integrate phi2_integrate_source phi2_integrate 1k
+Xcopy_integrate vdd 0 ibias_integrate vreset_integrate phi1_integrate phi2_integrate phi1e_integrate phi2e_integrate reset_integrate out_integrate vmem_integrate n_integrate s_integrate integrator_copy
 vprobe_integrate vmem_integrate out_integrate dc 0 ac 1
 iprobe_integrate 0 vmem_integrate dc 0 ac 0
-Xnetwork_integrate vdd 0 vreset_integrate x_integrate s_integrate n_integrate vmem_integrate phi1e_integrate phi2e_integrate reset_integrate integrator_network
-Xsynapses_integrate x_integrate 0 synapse_load
-Xtrim_integrate s_integrate 0 trim_load
 ccomparator_integrate vmem_integrate 0 20f
 cprobe_integrate vmem_integrate 0 10f
 rheld_n_integrate vmem_integrate n_integrate 1g
@@ -44,12 +44,13 @@ vphi2e_hold phi2e_hold_source 0 0
 rphi2e_hold phi2e_hold_source phi2e_hold 1k
 vrst_hold reset_hold_source 0 0
 rrst_hold reset_hold_source reset_hold 1k
-Xamp_hold vdd 0 ibias_hold vreset_hold n_hold out_hold ota_core
+vphi1_hold phi1_hold_source 0 {vdd}
+rphi1_hold phi1_hold_source phi1_hold 1k
+vphi2_hold phi2_hold_source 0 0
+rphi2_hold phi2_hold_source phi2_hold 1k
+Xcopy_hold vdd 0 ibias_hold vreset_hold phi1_hold phi2_hold phi1e_hold phi2e_hold reset_hold out_hold vmem_hold n_hold s_hold integrator_copy
 vprobe_hold vmem_hold out_hold dc 0 ac 1
 iprobe_hold 0 vmem_hold dc 0 ac 0
-Xnetwork_hold vdd 0 vreset_hold x_hold s_hold n_hold vmem_hold phi1e_hold phi2e_hold reset_hold integrator_network
-Xsynapses_hold x_hold 0 synapse_load
-Xtrim_hold s_hold 0 trim_load
 ccomparator_hold vmem_hold 0 20f
 cprobe_hold vmem_hold 0 10f
 rheld_n_hold vmem_hold n_hold 1g
@@ -66,12 +67,13 @@ vphi2e_reset phi2e_reset_source 0 0
 rphi2e_reset phi2e_reset_source phi2e_reset 1k
 vrst_reset reset_reset_source 0 {vdd}
 rrst_reset reset_reset_source reset_reset 1k
-Xamp_reset vdd 0 ibias_reset vreset_reset n_reset out_reset ota_core
+vphi1_reset phi1_reset_source 0 {vdd}
+rphi1_reset phi1_reset_source phi1_reset 1k
+vphi2_reset phi2_reset_source 0 0
+rphi2_reset phi2_reset_source phi2_reset 1k
+Xcopy_reset vdd 0 ibias_reset vreset_reset phi1_reset phi2_reset phi1e_reset phi2e_reset reset_reset out_reset vmem_reset n_reset s_reset integrator_copy
 vprobe_reset vmem_reset out_reset dc 0 ac 1
 iprobe_reset 0 vmem_reset dc 0 ac 0
-Xnetwork_reset vdd 0 vreset_reset x_reset s_reset n_reset vmem_reset phi1e_reset phi2e_reset reset_reset integrator_network
-Xsynapses_reset x_reset 0 synapse_load
-Xtrim_reset s_reset 0 trim_load
 ccomparator_reset vmem_reset 0 20f
 cprobe_reset vmem_reset 0 10f
 

@@ -1,7 +1,6 @@
 Integrator membrane noise estimate from .noise
 
-.include spice/integrator.spice
-.include benches/integrator_loads.spice
+.include benches/integrator_copy.spice
 
 vdd vdd 0 {vdd}
 
@@ -19,10 +18,11 @@ vphi2e_integrate phi2e_integrate_source 0 {vdd}
 rphi2e_integrate phi2e_integrate_source phi2e_integrate 1k
 vrst_integrate reset_integrate_source 0 0
 rrst_integrate reset_integrate_source reset_integrate 1k
-Xamp_integrate vdd 0 ibias_integrate vreset_integrate n_integrate vmem_integrate ota_core
-Xnetwork_integrate vdd 0 vreset_integrate x_integrate s_integrate n_integrate vmem_integrate phi1e_integrate phi2e_integrate reset_integrate integrator_network
-Xsynapses_integrate x_integrate 0 synapse_load
-Xtrim_integrate s_integrate 0 trim_load
+vphi1_integrate phi1_integrate_source 0 0
+rphi1_integrate phi1_integrate_source phi1_integrate 1k
+vphi2_integrate phi2_integrate_source 0 {vdd}
+rphi2_integrate phi2_integrate_source phi2_integrate 1k
+Xcopy_integrate vdd 0 ibias_integrate vreset_integrate phi1_integrate phi2_integrate phi1e_integrate phi2e_integrate reset_integrate vmem_integrate vmem_integrate n_integrate s_integrate integrator_copy
 ccomparator_integrate vmem_integrate 0 20f
 cprobe_integrate vmem_integrate 0 10f
 rheld_n_integrate vmem_integrate n_integrate 1g noisy=0
@@ -39,10 +39,11 @@ vphi2e_hold phi2e_hold_source 0 0
 rphi2e_hold phi2e_hold_source phi2e_hold 1k
 vrst_hold reset_hold_source 0 0
 rrst_hold reset_hold_source reset_hold 1k
-Xamp_hold vdd 0 ibias_hold vreset_hold n_hold vmem_hold ota_core
-Xnetwork_hold vdd 0 vreset_hold x_hold s_hold n_hold vmem_hold phi1e_hold phi2e_hold reset_hold integrator_network
-Xsynapses_hold x_hold 0 synapse_load
-Xtrim_hold s_hold 0 trim_load
+vphi1_hold phi1_hold_source 0 {vdd}
+rphi1_hold phi1_hold_source phi1_hold 1k
+vphi2_hold phi2_hold_source 0 0
+rphi2_hold phi2_hold_source phi2_hold 1k
+Xcopy_hold vdd 0 ibias_hold vreset_hold phi1_hold phi2_hold phi1e_hold phi2e_hold reset_hold vmem_hold vmem_hold n_hold s_hold integrator_copy
 ccomparator_hold vmem_hold 0 20f
 cprobe_hold vmem_hold 0 10f
 rheld_n_hold vmem_hold n_hold 1g noisy=0
@@ -59,10 +60,11 @@ vphi2e_reset phi2e_reset_source 0 0
 rphi2e_reset phi2e_reset_source phi2e_reset 1k
 vrst_reset reset_reset_source 0 {vdd}
 rrst_reset reset_reset_source reset_reset 1k
-Xamp_reset vdd 0 ibias_reset vreset_reset n_reset vmem_reset ota_core
-Xnetwork_reset vdd 0 vreset_reset x_reset s_reset n_reset vmem_reset phi1e_reset phi2e_reset reset_reset integrator_network
-Xsynapses_reset x_reset 0 synapse_load
-Xtrim_reset s_reset 0 trim_load
+vphi1_reset phi1_reset_source 0 {vdd}
+rphi1_reset phi1_reset_source phi1_reset 1k
+vphi2_reset phi2_reset_source 0 0
+rphi2_reset phi2_reset_source phi2_reset 1k
+Xcopy_reset vdd 0 ibias_reset vreset_reset phi1_reset phi2_reset phi1e_reset phi2e_reset reset_reset vmem_reset vmem_reset n_reset s_reset integrator_copy
 ccomparator_reset vmem_reset 0 20f
 cprobe_reset vmem_reset 0 10f
 
@@ -72,7 +74,7 @@ set num_threads=1
 * X at the end of phase 1, S at the end of phase 2, and N against S at the end of reset.
 * The sweep starts at 100 kHz because slower noise is common to the reset and the 16
 * cycles after it, so the offset storage removes it.
-noise v(x_hold) vref_hold dec 20 100k 10g
+noise v(xcopy_hold.xcharge.x) vref_hold dec 20 100k 10g
 noise v(s_integrate) vref_integrate dec 20 100k 10g
 noise v(n_reset,s_reset) vref_reset dec 20 100k 10g
 let x_sample_uv = 1e6*noise2.onoise_total

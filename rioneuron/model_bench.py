@@ -244,6 +244,7 @@ def main():
         "fire_mismatches": mismatches,
         "code_model": model_rows[-1][4],
         "code_transistors": code,
+        "code_difference": model_rows[-1][4] - code,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
