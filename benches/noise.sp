@@ -68,35 +68,51 @@ Xcopy_reset vdd 0 ibias_reset vreset_reset phi1_reset phi2_reset phi1e_reset phi
 ccomparator_reset vmem_reset 0 20f
 cprobe_reset vmem_reset 0 10f
 
+* Carry of X onto Cf. One copy integrates with X on S, the other has X open from both
+* S and vreset. vmem follows vreset by 1 + C/Cf for every capacitance C on S, so the
+* difference of the two gains is C_X/Cf with the wiring and switches on X.
+vref_carry vref_carry 0 dc 0.6 ac 1
+rref_carry vref_carry vreset_carry 200
+ib_carry vdd ibias_carry 10u
+rb_carry vdd ibias_carry 3meg
+vphi2e_carry phi2e_carry_source 0 {vdd}
+rphi2e_carry phi2e_carry_source phi2e_carry 1k
+Xcopy_carry vdd 0 ibias_carry vreset_carry 0 phi2e_carry 0 phi2e_carry 0 vmem_carry vmem_carry n_carry s_carry integrator_copy
+ccomparator_carry vmem_carry 0 20f
+rheld_n_carry vmem_carry n_carry 1g noisy=0
+rheld_s_carry vreset_carry s_carry 1g noisy=0
+
+vref_open vref_open 0 dc 0.6 ac 1
+rref_open vref_open vreset_open 200
+ib_open vdd ibias_open 10u
+rb_open vdd ibias_open 3meg
+vphi2_open phi2_open_source 0 {vdd}
+rphi2_open phi2_open_source phi2_open 1k
+Xcopy_open vdd 0 ibias_open vreset_open 0 phi2_open 0 0 0 vmem_open vmem_open n_open s_open integrator_copy
+ccomparator_open vmem_open 0 20f
+rheld_n_open vmem_open n_open 1g noisy=0
+rheld_s_open vreset_open s_open 1g noisy=0
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* X at the end of phase 1, S at the end of phase 2, and N against S at the end of reset.
-* The sweep starts at 100 kHz because slower noise is common to the reset and the 16
-* cycles after it, so the offset storage removes it.
-noise v(xcopy_hold.xcharge.x) vref_hold dec 20 100k 10g
-noise v(s_integrate) vref_integrate dec 20 100k 10g
-noise v(n_reset,s_reset) vref_reset dec 20 100k 10g
-let x_sample_uv = 1e6*noise2.onoise_total
-let s_integrate_uv = 1e6*noise4.onoise_total
-let caz_sample_uv = 1e6*noise6.onoise_total
+* X at the end of phase 1, S at the end of phase 2, and N against S at the end of reset,
+* from 1 kHz. rioneuron.noise_post weights each spectrum by what the offset storage
+* leaves of it after 16 and 95 cycles.
+noise v(xcopy_hold.xcharge.x) vref_hold dec 20 1k 10g
+setplot noise1
+wrdata noise_x.txt onoise_spectrum
+noise v(s_integrate) vref_integrate dec 20 1k 10g
+setplot noise3
+wrdata noise_s.txt onoise_spectrum
+noise v(n_reset,s_reset) vref_reset dec 20 1k 10g
+setplot noise5
+wrdata noise_caz.txt onoise_spectrum
 
-* Every cycle X carries its own sample and the level of S onto Cf, so both reach the
-* membrane scaled by 120/150.
-let cycle_uv = 0.8*sqrt(x_sample_uv^2 + s_integrate_uv^2)
-
-* The Caz sample stays until the next reset and X carries it over every cycle, so it
-* adds up linearly, while the per-cycle terms add as independent samples.
-let sixteen_uv = sqrt(16*cycle_uv^2 + (16*0.8*caz_sample_uv)^2)
-
-* the same sum over the 95-cycle fire-free run of the 100-cycle pattern
-let run_uv = sqrt(95*cycle_uv^2 + (95*0.8*caz_sample_uv)^2)
-echo "x_sample_uv = $&x_sample_uv"
-echo "s_integrate_uv = $&s_integrate_uv"
-echo "caz_sample_uv = $&caz_sample_uv"
-echo "cycle_uv = $&cycle_uv"
-echo "sixteen_uv = $&sixteen_uv"
-echo "run_uv = $&run_uv"
+ac lin 1 100k 100k
+wrdata noise_carry.txt v(vmem_carry) v(vreset_carry) v(vmem_open) v(vreset_open)
 .endc
 
 .end
