@@ -23,7 +23,7 @@ THRESHOLD_ROW_LSB = 1.0
 THRESHOLD_STRETCH_LSB = 0.5
 MARGIN_UV = 3 * timing.LSB * 1e6
 NOISE_CYCLES = np.arange(1, 121)
-NOISE_FIGURES = ("cycle_uv", "caz_sample_uv", "sixteen_uv", "run_uv")
+NOISE_FIGURES = ("cycle_uv", "caz_sample_uv", "caz_run_uv", "carry", "sixteen_uv", "run_uv")
 PATTERN_RUN = 95
 
 PLOTS = ("loop_gain.png", "settling.png", "threshold_error.png", "membrane_noise.png")
@@ -87,7 +87,7 @@ def read_trim(run):
 def read_noise(run):
     figures = {}
     for corner in CORNERS:
-        log = bench_folder(run, "noise", corner) / "run.log"
+        log = bench_folder(run, "noise", corner) / "post.log"
         printed = measure.read_printed(log, NOISE_FIGURES)
 
         # the bench prints its own sums, so a change to its formula shows up here

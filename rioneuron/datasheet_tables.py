@@ -298,12 +298,14 @@ def figure_of(config, figures, figure, corner):
 
 def noise_table(config, figures):
     header = ["Figure (estimate from .noise)"] + config["corners"] + ["Unit"]
-    lines = {key: [] for key in ("cycle", "caz", "sixteen", "run", "longest")}
+    lines = {key: [] for key in ("carry", "cycle", "caz", "caz_run", "sixteen", "run", "longest")}
     netlists = set()
     for corner in config["corners"]:
         cycle, cycle_row = figure_of(config, figures, "noise.cycle_uv", corner)
         caz, caz_row = figure_of(config, figures, "noise.caz_sample_uv", corner)
-        noise = {"cycle_uv": cycle, "caz_sample_uv": caz}
+        caz_run, _ = figure_of(config, figures, "noise.caz_run_uv", corner)
+        carry, _ = figure_of(config, figures, "noise.carry", corner)
+        noise = {"cycle_uv": cycle, "caz_sample_uv": caz, "caz_run_uv": caz_run, "carry": carry}
         sixteen = float(rms_after(noise, 16))
 
         # the bench's own 16-cycle sum must agree with ours
@@ -311,16 +313,20 @@ def noise_table(config, figures):
         if abs(printed - sixteen) > 1e-4 * printed:
             raise TableError(f"noise at {corner}: the bench's 16-cycle sum is {printed:g} uV, ours {sixteen:g} uV")
 
+        lines["carry"].append(f"{carry:.3f}")
         lines["cycle"].append(fmt(cycle))
         lines["caz"].append(fmt(caz))
+        lines["caz_run"].append(fmt(caz_run))
         lines["sixteen"].append(fmt(sixteen))
         lines["run"].append(fmt(float(rms_after(noise, PATTERN_RUN))))
         lines["longest"].append(str(longest_run(noise, MARGIN_UV)))
         netlists |= figures[cycle_row["name"]]["netlists"] | figures[caz_row["name"]]["netlists"]
 
     body = [
+        ["Carry of X onto Cf, C_X/Cf, simulated (carry)"] + lines["carry"] + [""],
         ["Noise that X carries onto the membrane in every cycle, rms (cycle_uv)"] + lines["cycle"] + ["uV"],
-        ["Amplifier noise frozen on Caz when the reset opens, rms (caz_sample_uv)"] + lines["caz"] + ["uV"],
+        ["Amplifier noise frozen on Caz when the reset opens, as storage leaves it after 16 cycles, rms (caz_sample_uv)"] + lines["caz"] + ["uV"],
+        ["The same after 95 cycles, rms (caz_run_uv)"] + lines["caz_run"] + ["uV"],
         ["Membrane noise 16 cycles after a fire, rms"] + lines["sixteen"] + ["uV"],
         [f"Membrane noise {PATTERN_RUN} cycles after a fire, rms"] + lines["run"] + ["uV"],
         ["Longest fire-free run whose 3-sigma noise stays within 3 LSB (12 mV)"] + lines["longest"] + ["cycles"],

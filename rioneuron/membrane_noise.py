@@ -4,9 +4,8 @@ import math
 
 import numpy as np
 
-# C_X / Cf: X carries this share of the level of S, and so of the Caz sample, every cycle
-CARRY = 0.8
-FIGURES = ("cycle_uv", "caz_sample_uv")
+FIGURES = ("cycle_uv", "caz_sample_uv", "caz_run_uv", "carry")
+SHORT_RUN = 16
 LONGEST = 10000
 
 
@@ -28,13 +27,16 @@ def rms_after(figures, cycles):
     """rms membrane noise (uV) after the given number of cycles since the last reset.
 
     The per-cycle samples add in quadrature. The Caz sample stays until the next
-    reset and is carried again every cycle, so it adds linearly.
+    reset and X carries it again every cycle, so it adds linearly. Up to 16
+    cycles we take the sample as the offset storage leaves it after 16 cycles,
+    beyond that as it leaves it after 95, which keeps more of the slow noise.
     """
-    cycle, caz = _figures(figures)
+    cycle, caz_short, caz_run, carry = _figures(figures)
     n = np.asarray(cycles, dtype=float)
     if np.any(n < 0):
         raise NoiseError("cycles must not be negative")
-    return np.sqrt(n * cycle**2 + (n * CARRY * caz) ** 2)
+    caz = np.where(n <= SHORT_RUN, caz_short, caz_run)
+    return np.sqrt(n * cycle**2 + (n * carry * caz) ** 2)
 
 
 def longest_run(figures, margin_uv, sigmas=3.0):

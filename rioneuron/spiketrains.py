@@ -31,8 +31,7 @@ CYCLES = 1_000_000
 BLOCK = 100_000             # cycles a weight set, one model run each
 MAX_RUN = 200
 BIN = 20
-NOISE_CARRY = 0.8           # X carries 120/150 of the Caz sample onto Cf every cycle
-NOISE_NAMES = ("caz_sample_uv", "cycle_uv")
+NOISE_NAMES = ("caz_run_uv", "cycle_uv", "carry")
 
 
 class TrainError(ValueError):
@@ -118,8 +117,8 @@ def run_block(binary, folder, params, noise, seed, weights, spikes):
     """One model run; returns the model's registered fires, one per cycle."""
     values = dict(params)
     if noise:
-        values.update(noise_reset=noise["caz_sample_uv"] * 1e-6, noise_cycle=noise["cycle_uv"] * 1e-6,
-                      noise_carry=NOISE_CARRY, noise_seed=seed)
+        values.update(noise_reset=noise["caz_run_uv"] * 1e-6, noise_cycle=noise["cycle_uv"] * 1e-6,
+                      noise_carry=noise["carry"], noise_seed=seed)
     params_path, stimulus, trace = folder / "params.txt", folder / "stimulus.txt", folder / "trace.txt"
     params_path.write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
     write_stimulus(stimulus, weights, spikes)
@@ -160,7 +159,7 @@ def tally(ideal, model, max_run=MAX_RUN, width=BIN):
 
 def corner_runs(run_folder, corner, seed, cycles, work):
     params = read_parameters(Path(run_folder) / "spec" / "model" / corner / "model_params.txt")
-    noise = read_noise(Path(run_folder) / "spec" / "noise" / corner / "run.log")
+    noise = read_noise(Path(run_folder) / "spec" / "noise" / corner / "post.log")
     binary = compile_model(work)
     rng = np.random.default_rng(seed)
     results = {"noise": [], "noiseless": []}
@@ -196,7 +195,7 @@ def table_text(results, commit, run_folder, cycles, seed):
     ]
     for corner, (tables, noise) in results.items():
         lines += [
-            f"{corner} (reset sample {noise['caz_sample_uv']:.1f} uV, per-cycle {noise['cycle_uv']:.1f} uV rms,"
+            f"{corner} (reset sample {noise['caz_run_uv']:.1f} uV, per-cycle {noise['cycle_uv']:.1f} uV rms, carry {noise['carry']:.3f},"
             " estimates from .noise)",
             "",
             "=================  ==========  ========================  ========================",

@@ -29,9 +29,9 @@ def test_tally_counts_runs_and_leaves_out_those_after_a_miss():
 
 def test_noise_figures_must_all_be_there(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("caz_sample_uv = 71.4\ncycle_uv = 98.3\n")
-    assert spiketrains.read_noise(log) == {"caz_sample_uv": 71.4, "cycle_uv": 98.3}
-    log.write_text("caz_sample_uv = 71.4\n")
+    log.write_text("caz_run_uv = 71.4\ncycle_uv = 98.3\ncarry = 0.82\n")
+    assert spiketrains.read_noise(log) == {"caz_run_uv": 71.4, "cycle_uv": 98.3, "carry": 0.82}
+    log.write_text("caz_run_uv = 71.4\ncycle_uv = 98.3\n")
     with pytest.raises(spiketrains.TrainError):
         spiketrains.read_noise(log)
 

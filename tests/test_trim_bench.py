@@ -13,7 +13,7 @@ def test_flatten_inlines_levels_and_drops_listed_cells(tmp_path):
 
 def test_cell_files_are_the_listed_schematics():
     names = {path.name for path in trim_bench.cell_files()}
-    assert names == {"ota_core.spice", "synapse.spice", "trimdac.spice", "comparator.spice", "phasegen.spice"}
+    assert names == {"ota_core.spice", "charge_core.spice", "comparator.spice", "phasegen.spice"}
 
 
 def test_search_fits_the_cycle_budget():

@@ -32,3 +32,16 @@ figure = "noise.caz_sample_uv"
 max = 100
 unit = "uV"
 about = "Noise frozen on Caz"
+
+[[spec]]
+name = "noise_carry"
+figure = "noise.carry"
+stretch = true
+about = "Carry of X onto Cf"
+
+[[spec]]
+name = "noise_reset_sample_run"
+figure = "noise.caz_run_uv"
+stretch = true
+unit = "uV"
+about = "Noise frozen on Caz, after 95 cycles"
