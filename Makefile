@@ -33,12 +33,18 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 	cd $(COSIM) && ngspice vlnggen neuron_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -s $@
 
-# ota_core drawn by Magic from the kit's device generators
-layout: $(LAYOUT)/ota_core.gds
+# ota_core and charge_core drawn by Magic from the kit's device generators
+layout: $(LAYOUT)/ota_core.gds $(LAYOUT)/charge_core.gds
 
 $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl > $(LAYOUT)/ota_core.log 2>&1 || (cat $(LAYOUT)/ota_core.log; exit 1)
+	test -s $@
+
+# charge_core reads its transistors from the schematics
+$(LAYOUT)/charge_core.gds: layout/charge_core.tcl spice/synapse.spice spice/integrator_network.spice spice/trimdac.spice
+	mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/charge_core.tcl > $(LAYOUT)/charge_core.log 2>&1 || (cat $(LAYOUT)/charge_core.log; exit 1)
 	test -s $@
 
 # picture of the layout for the design notes, with KLayout's Python module
