@@ -609,6 +609,7 @@ foreach item $caz_lines {
         via via1 $lx $s_y
         via via2 $lx $s_y
         via via3 $lx $s_y
+        paint_box metal3 [expr {$lx - 0.25}] [expr {$s_y - 0.25}] [expr {$lx + 0.25}] [expr {$s_y + 0.25}]
         lappend s_points $lx
     } else {
         set ty [dict get $track_y $net]
