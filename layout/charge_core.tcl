@@ -7,8 +7,9 @@
 set synapse_rows {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 
 # Columns of the unit array, left to right: S for a synapse column (in order 0 to 7),
-# C for ten units of Cf. Every synapse column sits between two Cf columns.
-set unit_columns {C S C S C S C S C C S C S C S C S C}
+# C for fifteen units of Cf, D for a dummy column. Every synapse column sits between
+# two Cf columns, and no Cf column touches another, so each sees the same neighbours.
+set unit_columns {C S C S C S C S C D C S C S C S C S C}
 
 # Trim DAC half units, one string a column, bottom up: O opposing array, 0 to 5 the
 # code bits, D and U the half-step squares, a dash a shorted dummy
@@ -500,7 +501,7 @@ set channel_top [expr {$channel_bottom + [llength $channel_nets] * $track_pitch 
 
 # s bus, then the arrays
 set s_y [expr {$channel_top + 1.5}]
-set array_y [expr {$s_y + 3.0}]
+set array_y [expr {$s_y + 4.0}]
 
 # risers of the network: n and x between grounded lines, up past the arrays
 set riser_nets {}
@@ -532,6 +533,10 @@ foreach bit $synapse_rows { lappend row_lines [expr {$bit eq "-" ? -1 : 3 - $bit
 set columns [list [dummy_units $synapse_unit [llength $synapse_rows] 4]]
 set synapse 0
 foreach kind $unit_columns {
+    if {$kind eq "D"} {
+        lappend columns [dummy_units $synapse_unit [llength $synapse_rows] 4]
+        continue
+    }
     set units [list [list $synapse_unit -1 1]]
     foreach line $row_lines {
         if {$kind eq "S"} {
@@ -552,6 +557,16 @@ lappend columns [dummy_units $synapse_unit [llength $synapse_rows] 4]
 set main_lines [draw_array $main_x0 $array_y $unit_pitch $synapse_unit [expr {$synapse_unit - 0.39}] 4 $columns]
 set main_top [expr {$array_y + ([llength $synapse_rows] + 1) * $unit_pitch}]
 set main_columns $columns
+
+# Grounded metal4 between the columns keeps the strips of x and s apart. It is tied
+# below the array to a metal3 line from the risers' grounded neighbour.
+set ground_y [expr {$array_y - 2.6}]
+for {set c 1} {$c < [llength $main_columns]} {incr c} {
+    set gx [expr {$main_x0 + ($c - 0.5) * $unit_pitch}]
+    vline metal4 $gx [expr {$ground_y - 0.25}] [expr {$main_top + $synapse_unit / 2.0 + 0.45}] 0.5
+    via via3 $gx $ground_y
+}
+hline metal3 $ground_y [expr {$riser_right - 0.15}] [expr {$gx + 0.3}] 0.4
 
 # trim DAC array right of the main one
 set trim_x0 [expr {$main_x0 + ([llength $unit_columns] + 2) * $unit_pitch + 1.0}]
