@@ -61,9 +61,9 @@ set trim_strips {
 }
 
 # Spines of each switch cell, left to right. Nets not named here follow in order of
-# first use. A repeated vss is a grounded shield line.
+# first use. A repeated vss is a grounded shield line, a dash an empty place.
 set synapse_spines {plate3 plate2 plate1 plate0 vss vdd vreset phi1 phi2 mask spike sign w3 w2 w1 w0}
-set network_spines {vss n vss x vss s vss vmem vdd vreset phi1e phi2e reset}
+set network_spines {vss - n - vss - x - vss - s vss vmem vdd vreset phi1e phi2e reset}
 set trim_spines {oppose plate5 plate4 plate3 plate2 plate1 plate0 half_down half_up vss vdd vreset rst cal
                  code5 code4 code3 code2 code1 code0}
 
@@ -75,6 +75,7 @@ set spine_width 0.3
 set bus_pitch 1.0
 set bus_width 0.5
 set line_pitch 0.42
+set strip_width 0.6
 set line_width 0.26
 
 # buses below the cell row, top down
@@ -242,6 +243,7 @@ proc draw_switch_cell {cell devices strips spine_order} {
     set spine_nets {}
     foreach net $spine_order {
         if {$net eq "vss" && "vss" in $spine_nets} { lappend spine_nets shield; continue }
+        if {$net eq "-"} { lappend spine_nets gap; continue }
         lappend spine_nets $net
     }
     dict for {net places} $sides {
@@ -341,7 +343,7 @@ proc draw_switch_cell {cell devices strips spine_order} {
     # spines over the whole height
     foreach item $spines {
         lassign $item net sx
-        vline metal3 $sx 0 $y $spine_width
+        if {$net ne "gap"} { vline metal3 $sx 0 $y $spine_width }
     }
     remember_origin $cell
     return [list $spines $y [dict get $::cell_right $cell]]
@@ -508,7 +510,7 @@ set riser_nets {}
 foreach item $spine_at {
     lassign $item net sx height owner
     if {$owner ne "network"} continue
-    if {$net in {n x} || ($net in {vss shield} && $sx < [spine_x x network] + 1.0)} { lappend riser_nets [list $net $sx $height] }
+    if {$net in {n x} || ($net in {vss shield} && $sx < [spine_x x network] + 1.5)} { lappend riser_nets [list $net $sx $height] }
 }
 set riser_left [lindex [lindex $riser_nets 0] 1]
 set riser_right [lindex [lindex $riser_nets end] 1]
@@ -523,7 +525,7 @@ for {set c 0} {$c < $caz_columns} {incr c} {
     lappend columns [list n s $units]
 }
 lappend columns [dummy_units $synapse_unit $caz_rows 1]
-set caz_lines [draw_array $caz_x0 $array_y $unit_pitch $synapse_unit [expr {$synapse_unit - 0.39}] 1 $columns]
+set caz_lines [draw_array $caz_x0 $array_y $unit_pitch $synapse_unit $strip_width 1 $columns]
 set caz_top [expr {$array_y + ($caz_rows + 1) * $unit_pitch}]
 
 # synapse and Cf array right of the risers
@@ -554,7 +556,7 @@ foreach kind $unit_columns {
     }
 }
 lappend columns [dummy_units $synapse_unit [llength $synapse_rows] 4]
-set main_lines [draw_array $main_x0 $array_y $unit_pitch $synapse_unit [expr {$synapse_unit - 0.39}] 4 $columns]
+set main_lines [draw_array $main_x0 $array_y $unit_pitch $synapse_unit $strip_width 4 $columns]
 set main_top [expr {$array_y + ([llength $synapse_rows] + 1) * $unit_pitch}]
 set main_columns $columns
 
@@ -593,7 +595,7 @@ foreach text $trim_columns {
     lappend columns [list s $nets $units]
 }
 lappend columns [dummy_units $trim_unit $trim_rows 5]
-set trim_lines [draw_array $trim_x0 $array_y $unit_pitch $largest [expr {$trim_unit - 0.39}] 5 $columns]
+set trim_lines [draw_array $trim_x0 $array_y $unit_pitch $largest $strip_width 5 $columns]
 set trim_columns_drawn $columns
 
 # column strips to their buses
@@ -604,15 +606,15 @@ foreach {x0 columns} [list $main_x0 $main_columns $trim_x0 $trim_columns_drawn] 
     foreach column $columns {
         set cx [expr {$x0 + $c * $unit_pitch}]
         switch [lindex $column 0] {
-            x { vline metal4 $cx $main_top $x_y [expr {$synapse_unit - 0.39}]; lappend x_points $cx }
-            s { vline metal4 $cx $s_y $array_y [expr {$trim_unit - 0.39}]; lappend s_points $cx }
+            x { vline metal4 $cx $main_top $x_y $strip_width; lappend x_points $cx }
+            s { vline metal4 $cx $s_y $array_y $strip_width; lappend s_points $cx }
         }
         incr c
     }
 }
 for {set c 1} {$c <= $caz_columns} {incr c} {
     set cx [expr {$caz_x0 + $c * $unit_pitch}]
-    vline metal4 $cx $caz_top $n_y [expr {$synapse_unit - 0.39}]
+    vline metal4 $cx $caz_top $n_y $strip_width
     lappend n_points $cx
 }
 
@@ -695,6 +697,11 @@ vline metal3 $tie [expr {[dict get $track_y vss] - 0.2}] [expr {$y - 1.1}] $spin
 via via2 $tie [dict get $track_y vss]
 set points [lsort -real [dict get $track_points vss]]
 hline metal2 [dict get $track_y vss] [expr {$tie - 0.2}] [lindex $points 0] $track_width
+
+# grounded metal3 under the s bus where the array lines cross it
+hline metal3 $s_y [expr {$s_riser + 0.65}] [lindex [dict get $bus_span s] 1] 1.0
+set tie [expr {$main_x0 + 0.5 * $unit_pitch}]
+vline metal3 $tie $s_y $ground_y 0.4
 
 # port labels, numbered in the schematic's order
 set ports {vdd vss vreset spike7 spike6 spike5 spike4 spike3 spike2 spike1 spike0}
