@@ -30,20 +30,26 @@ module logic_tb;
     logic [31:0] weight = 32'h0;
     logic [7:0]  sign = 8'h00;
     real         vth = VTH_IDLE;
-    logic        spike_latch, cal, rst_req, mask, fire, ready;
+    logic        spike_latch, cal, rst_req, mask, fire, ready, trim_saturated;
     logic [5:0]  trim;
     real         vmem;
 
     neuron_pair #(.PERIOD(PERIOD), .FIRST_EDGE(FIRST_EDGE)) pair (
         .rst_n, .spike, .weight, .sign, .vth, .clk, .spike_latch, .trim, .cal,
-        .rst_req, .mask, .fire, .ready, .vmem
+        .rst_req, .mask, .fire, .ready, .trim_saturated, .vmem
     );
 
     // bookkeeping
     integer errors = 0;
     integer checks = 0;
     integer searches = 0;
-    string  scene = "power-up";
+    integer scenes = 0;
+    string  scene;
+
+    task automatic start_scene(input string name);
+        scene = name;
+        scenes++;
+    endtask
 
     task automatic check(input logic ok, input string message);
         checks++;
@@ -82,7 +88,7 @@ module logic_tb;
     logic       registered, compared;
     real        compared_vmem;
     logic [5:0] out_trim;
-    logic       out_cal, out_rst_req, out_mask, out_fire, out_ready;
+    logic       out_cal, out_rst_req, out_mask, out_fire, out_ready, out_trim_saturated;
 
     task automatic cycle();
         @(posedge clk);
@@ -95,6 +101,7 @@ module logic_tb;
         out_mask = mask;
         out_fire = fire;
         out_ready = ready;
+        out_trim_saturated = trim_saturated;
         #(INPUT_DELAY - SAMPLE_DELAY);
         spike = $random(seed);
         #(COMPARE_READ - INPUT_DELAY);
@@ -108,9 +115,9 @@ module logic_tb;
 
     task automatic expect_reset_values(input string when);
         check(trim === 6'b100000 && cal === 1'b1 && rst_req === 1'b1 && mask === 1'b1
-              && fire === 1'b0 && ready === 1'b0,
-              $sformatf("%0s: trim %b cal %b rst_req %b mask %b fire %b ready %b, not the reset values",
-                        when, trim, cal, rst_req, mask, fire, ready));
+              && fire === 1'b0 && ready === 1'b0 && trim_saturated === 1'b0,
+              $sformatf("%0s: trim %b cal %b rst_req %b mask %b fire %b ready %b trim_saturated %b, not the reset values",
+                        when, trim, cal, rst_req, mask, fire, ready, trim_saturated));
     endtask
 
     // The trim code may move only at an edge while rst_n is high.
@@ -130,19 +137,28 @@ module logic_tb;
     // (edge 0) to edge E+1. A reference search runs beside the controller
     // and takes each decision from its own trial code. The membrane and the
     // decisions are checked against the codes that the controller applied,
-    // so that one slip is reported once.
+    // so that one slip is reported once. A search cut short by rst_n stops
+    // after last_edge with nothing checked at the end.
     logic [5:0] code;
     logic       forced;
+    logic       stuck = 1'b0;
+    logic       stuck_level;
 
     function automatic logic reads_high(input logic [5:0] trial);
+        if (stuck)
+            return stuck_level;
         return search_level(trial) - pair.neuron.vreset > pair.neuron.comparator_offset;
+    endfunction
+
+    function automatic logic saturated(input logic [5:0] final_code);
+        return final_code == 6'd0 || final_code == 6'd63;
     endfunction
 
     function automatic logic judges(input integer index);
         return index >= FIRST_DECISION && index <= LAST_DECISION && (index - FIRST_DECISION) % 2 == 0;
     endfunction
 
-    task automatic run_search();
+    task automatic run_search(input integer last_edge = SEARCH_CYCLES);
         logic [5:0] expected, one_back, two_back;
         integer     bit_index;
         logic       in_step;
@@ -156,7 +172,7 @@ module logic_tb;
         in_step = 1'b1;
         vth = forced ? VTH_LOW : VTH_IDLE;
 
-        for (int i = 0; i <= SEARCH_CYCLES; i++) begin
+        for (int i = 0; i <= last_edge; i++) begin
             cycle();
 
             // each trial applied by the reset of the cycle that sets it
@@ -203,7 +219,13 @@ module logic_tb;
                   $sformatf("ready %b after edge %0d, it rises at edge %0d", out_ready, i, SEARCH_CYCLES));
             check(out_fire === 1'b0,
                   $sformatf("fire %b after edge %0d, before E+2", out_fire, i));
+            check(out_trim_saturated === (i >= SEARCH_CYCLES && saturated(expected)),
+                  $sformatf("trim_saturated %b after edge %0d, the search is to end on %0d at edge %0d",
+                            out_trim_saturated, i, expected, LAST_DECISION));
         end
+
+        if (last_edge < SEARCH_CYCLES)
+            return;
 
         // The forced case needs a decision at E+1 that fires, or it shows nothing.
         if (forced)
@@ -220,7 +242,10 @@ module logic_tb;
         // final code within a trim step of the trip point, or at the end of the range
         offset = pair.neuron.comparator_offset;
         target = pair.neuron.vreset + offset;
-        if (target < search_level(0))
+        if (stuck)
+            check(code === (stuck_level ? 6'd0 : 6'd63),
+                  $sformatf("comparator stuck at %b, code %0d instead of %0d", stuck_level, code, stuck_level ? 0 : 63));
+        else if (target < search_level(0))
             check(code === 6'd0,
                   $sformatf("offset %0.3f mV lies below the trim range, code %0d instead of 0", offset * 1e3, code));
         else if (target >= search_level(63) + pair.neuron.trim_step)
@@ -264,6 +289,8 @@ module logic_tb;
                   && out_ready === 1'b1,
                   $sformatf("after edge E+%0d trim %0d cal %b rst_req %b mask %b ready %b, not those of operation",
                             k, out_trim, out_cal, out_rst_req, out_mask, out_ready));
+            check(out_trim_saturated === saturated(code),
+                  $sformatf("trim_saturated %b after edge E+%0d on code %0d", out_trim_saturated, k, code));
 
             // ideal neuron
             membrane_units = (registered ? 0 : membrane_units) + driven;
@@ -326,8 +353,8 @@ module logic_tb;
         low_code = 63;
         high_code = 0;
         for (int n = 0; n < OFFSETS; n++) begin
-            scene = $sformatf("reset level %0.3f V, step %0.2f mV, offset %0.3f mV",
-                              reset_level, trim_step * 1e3, offsets[n]);
+            start_scene($sformatf("reset level %0.3f V, step %0.2f mV, offset %0.3f mV",
+                                  reset_level, trim_step * 1e3, offsets[n]));
             forced = n % 4 == 3;
             restart(reset_level, trim_step, offsets[n] * 1e-3);
             run_search();
@@ -362,7 +389,7 @@ module logic_tb;
     // search runs again and must find the same code.
     task automatic second_reset();
         logic [5:0] first_code;
-        scene = "second rst_n, offset -13.700 mV";
+        start_scene("second rst_n, offset -13.700 mV");
         forced = 1'b0;
         restart(0.605, 1.9e-3, -13.7e-3);
         run_search();
@@ -370,7 +397,7 @@ module logic_tb;
         first_code = code;
 
         // between edges, held over three edges while the comparator fires
-        scene = "second rst_n between edges";
+        start_scene("second rst_n between edges");
         assert_reset(ASSERT_DELAY);
         for (int n = 0; n < 3; n++) begin
             cycle();
@@ -381,7 +408,7 @@ module logic_tb;
         release_and_search_again(RELEASE_DELAY, first_code);
 
         // across an edge
-        scene = "second rst_n across an edge";
+        start_scene("second rst_n across an edge");
         assert_reset(PERIOD - 10.0);
         cycle();
         expect_reset_values("after the edge in reset");
@@ -393,20 +420,120 @@ module logic_tb;
     // offset of +11 mV.
     task automatic short_pulses();
         logic [5:0] first_code;
-        scene = "short rst_n, offset 11.000 mV";
+        start_scene("short rst_n, offset 11.000 mV");
         forced = 1'b0;
         restart(0.6, 2.0e-3, 11.0e-3);
         run_search();
         operate(STREAM_CYCLES);
         first_code = code;
 
-        scene = "short rst_n from 5 to 95 ns after an edge";
+        start_scene("short rst_n from 5 to 95 ns after an edge");
         assert_reset(5.0);
         release_and_search_again(95.0, first_code);
 
-        scene = "short rst_n from 120 to 180 ns after an edge";
+        start_scene("short rst_n from 120 to 180 ns after an edge");
         assert_reset(120.0);
         release_and_search_again(180.0, first_code);
+    endtask
+
+    // rst_n cutting a search short, in a trial and around the hand-over, each
+    // time followed by a whole search that must find the first code again
+    task automatic interrupt(input string name, input integer last_edge, input real fall,
+                             input logic [5:0] first_code);
+        start_scene(name);
+        assert_reset(ASSERT_DELAY);
+        cycle();
+        expect_reset_values("after an edge in reset");
+        wait_after_edge(RELEASE_DELAY);
+        rst_n = 1'b1;
+        run_search(last_edge);
+
+        assert_reset(fall);
+        cycle();
+        expect_reset_values("after the edge in reset");
+        release_and_search_again(RELEASE_DELAY, first_code);
+        check(!saturated(code) && out_trim_saturated === 1'b0,
+              $sformatf("trim_saturated %b on code %0d after the search that followed", out_trim_saturated, code));
+    endtask
+
+    task automatic interrupted_searches();
+        logic [5:0] first_code;
+        start_scene("interrupted searches, offset -13.700 mV");
+        forced = 1'b0;
+        restart(0.6, 2.0e-3, -13.7e-3);
+        run_search();
+        operate(STREAM_CYCLES);
+        first_code = code;
+
+        interrupt("rst_n across the edge judging bit 4", FIRST_DECISION + 1, PERIOD - 10.0, first_code);
+        interrupt("rst_n after the compare of the bit 3 trial", FIRST_DECISION + 3, ASSERT_DELAY, first_code);
+        interrupt("rst_n in the first cycle of the bit 1 trial", FIRST_DECISION + 6, ASSERT_DELAY, first_code);
+        interrupt("rst_n across edge E", LAST_DECISION - 1, PERIOD - 10.0, first_code);
+        interrupt("rst_n just after edge E", LAST_DECISION, 5.0, first_code);
+        interrupt("rst_n across edge E+1", LAST_DECISION, PERIOD - 10.0, first_code);
+        interrupt("rst_n just after edge E+1", SEARCH_CYCLES, 5.0, first_code);
+    endtask
+
+    // A comparator stuck low never clears a trial bit and one stuck high
+    // clears every one. The flag must rise with ready and fall at once with
+    // rst_n, after which a working comparator finds its code again.
+    task automatic stuck_comparator(input logic level);
+        start_scene($sformatf("comparator stuck %0s", level ? "high" : "low"));
+        forced = 1'b0;
+        stuck = 1'b1;
+        stuck_level = level;
+        // A force may not name a task's own variable, so the level is a constant.
+        if (level)
+            force pair.neuron.spike_latch = 1'b1;
+        else
+            force pair.neuron.spike_latch = 1'b0;
+        restart(0.6, 2.0e-3, 0.0);
+        run_search();
+        check(out_ready === 1'b1 && out_trim_saturated === 1'b1,
+              $sformatf("ready %b trim_saturated %b after E+1 on code %0d", out_ready, out_trim_saturated, code));
+
+        for (int k = 2; k < 6; k++) begin
+            cycle();
+            check(out_trim === code && out_ready === 1'b1 && out_trim_saturated === 1'b1 && out_fire === level,
+                  $sformatf("after edge E+%0d trim %0d ready %b trim_saturated %b fire %b with the comparator stuck",
+                            k, out_trim, out_ready, out_trim_saturated, out_fire));
+        end
+
+        start_scene($sformatf("comparator stuck %0s, then rst_n", level ? "high" : "low"));
+        assert_reset(ASSERT_DELAY);
+        release pair.neuron.spike_latch;
+        stuck = 1'b0;
+        cycle();
+        expect_reset_values("after an edge in reset");
+        wait_after_edge(RELEASE_DELAY);
+        rst_n = 1'b1;
+        run_search();
+        check(!saturated(code), $sformatf("the search with a working comparator ended on %0d", code));
+        operate(STREAM_CYCLES);
+    endtask
+
+    // Offsets a twentieth of a step either side of the boundary between codes
+    // 0 and 1 and of that between codes 62 and 63. Only codes 0 and 63 raise
+    // the flag, even where the offset still lies inside the trim range.
+    task automatic range_ends(input real reset_level, input real trim_step);
+        integer ends [4] = '{1, 0, 62, 63};
+        real    sides [4] = '{0.05, -0.05, -0.05, 0.05};
+        real    boundary, offset;
+        integer boundary_code;
+        for (int n = 0; n < 4; n++) begin
+            boundary_code = n < 2 ? 1 : 63;
+            boundary = reset_level + trim_step * (boundary_code - 32.0) - pair.neuron.half_step - pair.neuron.vreset;
+            offset = boundary + sides[n] * trim_step;
+            start_scene($sformatf("range end, reset level %0.3f V, step %0.2f mV, offset %0.3f mV",
+                                  reset_level, trim_step * 1e3, offset * 1e3));
+            forced = 1'b0;
+            restart(reset_level, trim_step, offset);
+            run_search();
+            check(code === ends[n] && out_trim_saturated === saturated(ends[n]),
+                  $sformatf("the search ended on %0d with trim_saturated %b, expected %0d with %b",
+                            code, out_trim_saturated, ends[n], saturated(ends[n])));
+            operate(STREAM_CYCLES);
+        end
     endtask
 
     initial begin
@@ -416,6 +543,7 @@ module logic_tb;
         end
 
         // power-up as in the model bench, with the offset of the design review's case
+        start_scene("power-up");
         #(RST_FALL);
         rst_n = 1'b0;
         #0.01;
@@ -433,8 +561,13 @@ module logic_tb;
         sweep(0.605, 1.9e-3);
         second_reset();
         short_pulses();
+        interrupted_searches();
+        stuck_comparator(1'b0);
+        stuck_comparator(1'b1);
+        range_ends(0.6, 2.0e-3);
+        range_ends(0.605, 1.9e-3);
 
-        $display("%0d searches, %0d checks, %0d misses", searches, checks, errors);
+        $display("%0d scenes, %0d searches, %0d checks, %0d misses", scenes, searches, checks, errors);
         $display("errors = %0d", errors);
         $finish(0);
     end

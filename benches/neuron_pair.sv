@@ -19,11 +19,12 @@ module neuron_pair #(
     output logic        mask,
     output logic        fire,
     output logic        ready,
+    output logic        trim_saturated,
     output real         vmem
 );
 
     neuron_ctrl controller (
-        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready
+        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready, .trim_saturated
     );
 
     neuron_model neuron (

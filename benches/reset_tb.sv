@@ -12,33 +12,34 @@ module reset_tb;
     logic       rst_n = 1'b1;
     logic       spike_latch = 1'bx;
     logic [5:0] trim;
-    logic       cal, rst_req, mask, fire, ready;
+    logic       cal, rst_req, mask, fire, ready, trim_saturated;
 
     neuron_ctrl controller (
-        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready
+        .clk, .rst_n, .spike_latch, .trim, .cal, .rst_req, .mask, .fire, .ready, .trim_saturated
     );
 
     // every output bit, trim[5] first
-    logic [10:0] outputs;
-    logic [10:0] unknown = '0;
+    logic [11:0] outputs;
+    logic [11:0] unknown = '0;
     integer checks = 0;
-    assign outputs = {trim, cal, rst_req, mask, fire, ready};
+    assign outputs = {trim, cal, rst_req, mask, fire, ready, trim_saturated};
 
     function automatic string bit_name(input integer index);
-        if (index >= 5)
-            return $sformatf("trim[%0d]", index - 5);
+        if (index >= 6)
+            return $sformatf("trim[%0d]", index - 6);
         case (index)
-            4: return "cal";
-            3: return "rst_req";
-            2: return "mask";
-            1: return "fire";
-            default: return "ready";
+            5: return "cal";
+            4: return "rst_req";
+            3: return "mask";
+            2: return "fire";
+            1: return "ready";
+            default: return "trim_saturated";
         endcase
     endfunction
 
     task automatic look(input string when);
         checks++;
-        for (int b = 10; b >= 0; b--)
+        for (int b = $bits(outputs) - 1; b >= 0; b--)
             if ($isunknown(outputs[b]) && !unknown[b]) begin
                 unknown[b] = 1'b1;
                 $display("unknown: %0s is %b %0s", bit_name(b), outputs[b], when);
@@ -98,7 +99,7 @@ module reset_tb;
             #(PERIOD / 4);
         end
 
-        $display("%0d looks at 11 output bits", checks);
+        $display("%0d looks at %0d output bits", checks, $bits(outputs));
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish(0);
     end

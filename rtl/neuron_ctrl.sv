@@ -12,6 +12,9 @@
 // stay for one more cycle, so cycle E only resets. At E+1 ready rises, the
 // synapses open, and the decision registered then is dropped because it was
 // made against vreset. From E+2 on, fire is the registered comparator output.
+// trim_saturated rises with ready when the search has ended on code 0 or 63.
+// The offset may then lie outside the trim range, or the comparator may be
+// stuck, and the flag stays up until rst_n.
 
 `timescale 1ns/1ps
 
@@ -24,7 +27,8 @@ module neuron_ctrl (
     output logic       rst_req,
     output logic       mask,
     output logic       fire,
-    output logic       ready
+    output logic       ready,
+    output logic       trim_saturated
 );
 
     typedef enum logic [1:0] {SEARCH, HANDOVER, RUN} state_t;
@@ -93,6 +97,14 @@ module neuron_ctrl (
                 end
             endcase
         end
+    end
+
+    // saturation flag, set with ready
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n)
+            trim_saturated <= 1'b0;
+        else if (state == HANDOVER)
+            trim_saturated <= trim == 6'd0 || trim == 6'd63;
     end
 
 endmodule
