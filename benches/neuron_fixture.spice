@@ -16,9 +16,10 @@ xn vdd 0 clk rst_n ibias vreset vth
 + w5_3 w5_2 w5_1 w5_0 s5 w4_3 w4_2 w4_1 w4_0 s4
 + w3_3 w3_2 w3_1 w3_0 s3 w2_3 w2_2 w2_1 w2_0 s2
 + w1_3 w1_2 w1_1 w1_0 s1 w0_3 w0_2 w0_1 w0_0 s0
-+ fire ready vmem neuron
++ fire ready trim_saturated vmem neuron
 
 * a register input on each output, and a probe on vmem
 cfire fire 0 10f
 cready ready 0 10f
+csaturated trim_saturated 0 10f
 cprobe vmem 0 50f

@@ -92,8 +92,8 @@ def sources(vdd):
         lines.append(f"rs{i} s{i}_src s{i} 1k")
     pins = " ".join(f"spike{i}" for i in range(7, -1, -1))
     pins += " " + " ".join(f"w{i}_3 w{i}_2 w{i}_1 w{i}_0 s{i}" for i in range(7, -1, -1))
-    lines.append(f"xn vdd 0 clk rst_n ibias vreset vth {pins} fire ready vmem neuron")
-    lines += ["cfire fire 0 10f", "cready ready 0 10f", "cprobe vmem 0 50f"]
+    lines.append(f"xn vdd 0 clk rst_n ibias vreset vth {pins} fire ready trim_saturated vmem neuron")
+    lines += ["cfire fire 0 10f", "cready ready 0 10f", "csaturated trim_saturated 0 10f", "cprobe vmem 0 50f"]
     return lines
 
 

@@ -6,24 +6,25 @@
 
 module neuron_ctrl_cosim (
     input  logic [2:0]  din,    // clk, rst_n, spike_latch
-    output logic [10:0] dout    // inverted trim[5:0], cal, rst_req, mask, fire, ready
+    output logic [11:0] dout    // inverted trim[5:0], cal, rst_req, mask, fire, ready, trim_saturated
 );
 
     logic [5:0] trim;
-    logic       cal, rst_req, mask, fire, ready;
+    logic       cal, rst_req, mask, fire, ready, trim_saturated;
 
     neuron_ctrl controller (
-        .clk         (din[2]),
-        .rst_n       (din[1]),
-        .spike_latch (din[0]),
-        .trim        (trim),
-        .cal         (cal),
-        .rst_req     (rst_req),
-        .mask        (mask),
-        .fire        (fire),
-        .ready       (ready)
+        .clk            (din[2]),
+        .rst_n          (din[1]),
+        .spike_latch    (din[0]),
+        .trim           (trim),
+        .cal            (cal),
+        .rst_req        (rst_req),
+        .mask           (mask),
+        .fire           (fire),
+        .ready          (ready),
+        .trim_saturated (trim_saturated)
     );
 
-    assign dout = ~{trim, cal, rst_req, mask, fire, ready};
+    assign dout = ~{trim, cal, rst_req, mask, fire, ready, trim_saturated};
 
 endmodule

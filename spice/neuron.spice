@@ -83,7 +83,7 @@ cw_cal cal vss 10f
 + w2_3 w2_2 w2_1 w2_0 s2
 + w1_3 w1_2 w1_1 w1_0 s1
 + w0_3 w0_2 w0_1 w0_0 s0
-+ fire ready vmem
++ fire ready trim_saturated vmem
 
 * analog part, driven by the controller's restored outputs
 xcore vdd vss clk ibias vreset vth
@@ -100,9 +100,9 @@ xcore vdd vss clk ibias vreset vth
 
 * controller through d_cosim, with bridges at the supply's levels
 actrl_in [clk rst_n spike_latch] [d_clk d_rst_n d_spike] ctrl_adc
-actrl [d_clk d_rst_n d_spike] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_rst_req d_mask d_fire d_ready] null ctrl_model
-actrl_out [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_rst_req d_mask d_fire d_ready]
-+ [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_b rst_req_b mask_b fire_b ready_b] ctrl_dac
+actrl [d_clk d_rst_n d_spike] [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_rst_req d_mask d_fire d_ready d_trim_saturated] null ctrl_model
+actrl_out [d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_rst_req d_mask d_fire d_ready d_trim_saturated]
++ [trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b cal_b rst_req_b mask_b fire_b ready_b trim_saturated_b] ctrl_dac
 .model ctrl_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model ctrl_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model ctrl_model d_cosim simulation="$ROOT/build/cosim/neuron_ctrl_cosim.so"
@@ -119,4 +119,5 @@ xi_rst vdd vss rst_req_b rst_req neuron_inv
 xi_mask vdd vss mask_b mask neuron_inv
 xi_fire vdd vss fire_b fire neuron_inv
 xi_ready vdd vss ready_b ready neuron_inv
+xi_sat vdd vss trim_saturated_b trim_saturated neuron_inv
 .ends neuron
