@@ -58,5 +58,6 @@ foreach inst [$block getInsts] {
 }
 set die [$block getDieArea]
 puts "figure cells $cells"
+puts "figure flip_flops [llength [all_registers -cells -edge_triggered]]"
 puts [format "figure cell_area_um2 %.1f" $area]
 puts [format "figure die_area_um2 %.1f" [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]]

@@ -32,6 +32,6 @@ set_input_delay -clock clk -min 20 [get_ports rst_n]
 # edge. We leave 1 ns for the inverter, so the port settles by 7 ns. The
 # switches use the old value until phase 1 ends at 95 to 98 ns, so holding
 # it up to the edge is enough.
-set outputs [get_ports {trim[*] cal rst_req mask fire ready}]
+set outputs [get_ports {trim[*] cal rst_req mask fire ready trim_saturated}]
 set_output_delay -clock clk -max [expr {200 - 7}] $outputs
 set_output_delay -clock clk -min 0 $outputs

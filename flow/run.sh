@@ -59,7 +59,7 @@ figure() {
 figure setup_slack_ns
 figure hold_slack_ns
 lines+=("drc_violations = $drc")
-for name in power_uw cells cell_area_um2 die_area_um2; do
+for name in power_uw cells flip_flops cell_area_um2 die_area_um2; do
     figure "$name"
 done
 printf '%s\n' "${lines[@]}"
