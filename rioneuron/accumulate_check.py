@@ -47,6 +47,7 @@ def evaluate(wave, pattern):
         "error_lsb": float((vmem[SUM_CYCLES] - vmem[0]) / timing.LSB - SUM_CYCLES * NET_LSB),
         "offset_lsb": float((vmem[0] - timing.VRESET) / timing.LSB),
         "drift_lsb": float((vmem[idle_end] - vmem[idle_start]) / timing.LSB),
+        "drift_per_cycle_lsb": float((vmem[idle_end] - vmem[idle_start]) / timing.LSB / SUM_CYCLES),
         "peak_v": float(vmem[fire_cycle]),
         "fire_errors": measure.fire_errors(fires, ideal_fires),
     }
