@@ -49,7 +49,8 @@ $(LAYOUT)/charge_core.gds: layout/charge_core.tcl spice/synapse.spice spice/inte
 
 # picture of the layout for the design notes, with KLayout's Python module
 layout-png: layout
-	$(PYTHON_EXE) layout/ota_core_png.py
+	$(PYTHON_EXE) layout/layout_png.py ota_core
+	$(PYTHON_EXE) layout/layout_png.py charge_core
 
 # controller through the stock ORFS flow on sky130hd, with its slack, violations and power
 flow:

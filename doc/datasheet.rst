@@ -34,6 +34,9 @@ Features
   temperature without a recalibration.
 - Two-stage integrator amplifier with Ahuja's cascode compensation, drawn in
   Magic with a common-centroid input pair (125.2 x 270.3 um).
+- Charge core (the eight synapses, the integrator's capacitors and switches
+  and the trim DAC) drawn in Magic as one cell of 621.7 x 154.9 um, with every
+  ratioed capacitor unit in one MIM array.
 - Supply 1.71 to 1.89 V, 0 to 85 C, one 10 uA bias current.
 - A real-number SystemVerilog model of the analog part for long spike trains.
 
@@ -140,6 +143,12 @@ Ports
      - output
      - CMOS
      - High once the calibration is done.
+   * - trim_saturated
+     - output
+     - CMOS
+     - Rises with ready when the search ended on code 0 or 63. The offset may
+       then lie outside the trim range, or the comparator may be stuck, so
+       the threshold is not trimmed. It clears with rst_n.
    * - vmem
      - output
      - analog, 0.34 to 1.33 V
@@ -281,6 +290,13 @@ so the search's residue of up to one step on one side becomes plus or minus
 half a step. The offset before trim that the search cancels is reported with
 the results, over 20 mismatch samples at ss_cold and at ff_hot.
 
+A search that ends on code 0 or 63 has run into the end of the trim range.
+Either the offset is larger than the range, or the comparator is stuck and
+gave the same decision six times. ready rises all the same, and
+trim_saturated rises with it and stays high until the next rst_n. The logic bench runs the search against a
+comparator stuck at either level and with rst_n arriving during the search and
+during the hand-over.
+
 Behavioural model
 -----------------
 
@@ -308,7 +324,10 @@ synapse at +15 and at -15 the gains and offsets, and a +90 LSB step the
 settling residue. It then runs the 100-cycle pattern on the whole transistor
 neuron and on the model, with the controller's own search in both, and
 compares the two membranes at every compare instant (row model_agreement, 2
-LSB). The packets bench measures the one-bit packets alone, for the row
+LSB). A model whose comparator trips a few mV off can keep its membrane within
+2 LSB and still search another code, so two rows of the project's own also
+ask for the transistors' trim code from the model's search (model_trim_code)
+and for no cycle that fires differently (model_fires). The packets bench measures the one-bit packets alone, for the row
 packet_bit_error (0.25 LSB), which a unit missing from any bit would break.
 
 Long spike trains of a million cycles a corner run on the model by ``make
@@ -393,13 +412,22 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the transient benches are noiseless and the membrane noise is an
 estimate from .noise (noise bench). Two kinds of sample reach the membrane.
 In every cycle X carries its own sample and the noise of S onto Cf, scaled by
-0.8 (cycle_uv), and these add in quadrature from cycle to cycle. At every
-reset Caz freezes the amplifier's noise together with its offset
-(caz_sample_uv), and X carries 0.8 of that sample onto the membrane in every
-cycle until the next reset, so it adds linearly. After n cycles since the last
-fire the rms noise is::
+the carry C_X/Cf (cycle_uv), and these add in quadrature from cycle to cycle.
+At every reset Caz freezes the amplifier's noise together with its offset, and
+X carries that sample onto the membrane in every cycle until the next reset,
+so it adds linearly. After n cycles since the last fire the rms noise is::
 
-    sigma(n) = sqrt(n * cycle_uv^2 + (0.8 * n * caz_sample_uv)^2)
+    sigma(n) = sqrt(n * cycle_uv^2 + (carry * n * caz_uv(n))^2)
+
+The carry is not typed in. The noise bench measures it in an AC run of the
+integrator with X on S and with X open, on the extracted charge core, so the
+wiring and switches on X count (about 0.8, the synapses' 120 units over Cf's
+150). Offset storage removes only the slow part of the amplifier's noise. A
+component at frequency f that is stored at a reset and read n cycles later
+is left with |1 - exp(-j 2 pi f n T)|^2 of its power, so the bench sweeps the
+Caz sample from 1 kHz and weights it that way, for 16 cycles (caz_sample_uv)
+and for the pattern's 95 (caz_run_uv). Above 1/(6 n T), where the weight
+first reaches 1, the whole sample is taken.
 
 The Caz sample dominates any run longer than a few cycles. The 100-cycle
 pattern keeps every compare at least 3 LSB (12 mV) from the threshold, and the

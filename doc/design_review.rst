@@ -275,3 +275,156 @@ more case.
        the first trial. The benches release rst_n before the first edge, so
        the search still starts at the third edge.
      - logic bench (second rst_n, short pulses); rtl/neuron_ctrl.sv
+
+Drawn charge core and 10 MHz mode
+---------------------------------
+
+The plan for the drawn charge core and the 10 MHz mode was read by a reviewer
+who had no part in it, with short operating-point and loop-gain runs on the
+signed-off netlists and Magic extractions of a lone MIM unit and a 4 x 4 array.
+Y1, Y2 and Y4 belong to the 10 MHz mode, which is not built yet, so their
+benches do not exist and settling_10mhz stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Raising ibias to 20 uA doubles every resistor-set bias voltage. The
+       cascode and the Ahuja return leave saturation at ss_cold and ff_hot,
+       the Ahuja return no longer matches its sink, and the reset margin
+       falls to 27 to 50 degrees.
+     - high
+     - A fast pin enables a second copy of every current-carrying device and
+       bias replica, switched at its gate, so every current density and
+       resistor drop stays as it is at 10 uA.
+     - Not built yet. The headroom check, loop and ota_dc benches with fast
+       set come with the 10 MHz mode.
+   * - Y2
+     - Even with every device doubled, the reset margin is 45 to 55 degrees,
+       because the N switch with Caz and the second stage's gate capacitance
+       do not scale with the current.
+     - high
+     - The fast mode is a compensation redesign whose loop rows must close at
+       every corner before anything is drawn, with three recorded attempts
+       before a listed miss and a 5 MHz phase generator.
+     - Not built yet. The loop bench with fast set comes with the 10 MHz
+       mode.
+   * - Y3
+     - phi2 rises while X is on S and phi1 falls while X floats, so their
+       couplings onto X do not cancel within a cycle. 0.1 fF of phi2 alone
+       carries 0.13 mV a cycle onto Cf, 3.1 LSB after a 95-cycle fire-free
+       run, and accumulate16 would not show it.
+     - high
+     - The charge core is drawn and extracted as one cell with phi1 and phi2
+       as a symmetric pair, a budget of 0.02 fF on their net coupling onto X,
+       and a drift row of 0.015 LSB a cycle.
+     - charge_core's parasitics bench (phase_net_x_ff and its row); the
+       idle_drift row on the accumulate bench at every corner
+   * - Y4
+     - Finding the trim, the pattern and the model in the 10 MHz mode would
+       add about 1,540 cycles to CI, about 42 minutes in all.
+     - medium
+     - CI runs only the short benches with fast set. The pattern, the trim
+       statistics and the model at 10 MHz are a make target whose results are
+       recorded in doc/, and every binding row stays at 5 MHz.
+     - Not built yet. CI time is given with each CI run.
+   * - Y5
+     - Magic's extraction adds capacitance to a MIM unit that depends on where
+       it sits (about 0.5 fF for a lone unit, 0.7 fF inside a column, 0.14 fF
+       to each neighbour's bottom plate). A synapse unit 2% lighter than Cf's
+       units reads 2.2 LSB on accumulate16.
+     - medium
+     - Every ratioed unit is drawn in one array of one pitch with one dummy
+       ring, so every unit has the same surroundings. Whether the capacitance
+       exists is settled from the kit's documents.
+     - packet_bit_error (packets bench on the extracted core);
+       charge_packet_error (charge_core alone); the mim_plate_to_plate line
+       on signoff/pending and its design note
+
+Signed-off design
+-----------------
+
+The signed-off design was read again by three reviewers, one on the circuits
+and benches, one on the layout and extraction, and one on the model, the logic
+and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - model_agreement compares membranes only. A model whose comparator
+       offset is 7 mV off searches code 33 against 36 and still passes at
+       1.51 LSB with no fire that differs.
+     - high
+     - Rows on the model bench's trim code (model minus transistors, 0) and on
+       the fires that differ (0).
+     - model bench at every corner (model_trim_code, model_fires)
+   * - Z2
+     - The noise bench swept from 100 kHz, but offset storage removes only
+       noise well below 1/(2 pi k T), about 50 kHz for 16 cycles and 8 kHz
+       for 95. The carry of 0.8 was typed in four places.
+     - medium
+     - The sweep starts at 1 kHz and each band is weighted by what the
+       storage leaves after k cycles, |1 - exp(-j w k T)|^2 for k = 16 and
+       95. The carry C_X/Cf comes from the bench's own run on the extracted
+       X.
+     - noise bench (sixteen_uv, run_uv, carry) and its rows
+   * - Z3
+     - Two decks of the analog part that differ only after 2 us keep reset
+       levels 0.6 to 0.8 LSB apart through ten resets, although the time step
+       is not the cause.
+     - medium
+     - Find the node that remembers, with a bench of two identical cores in
+       one deck given different histories.
+     - reset_memory bench and its row
+   * - Z4
+     - A search that ends on code 0 or 63 raises ready like a good one, so a
+       stuck comparator or an offset out of range cannot be seen, and no
+       rst_n arrives during a search in the logic bench.
+     - medium
+     - A trim_saturated output, and logic-bench scenes with rst_n during the
+       search and the hand-over and a comparator stuck at either level.
+     - logic bench (misses); flow bench
+   * - Z5
+     - Cc is one 40 um MIM plate beyond the generator's 30 um limit, the bias
+       replicas sit off the centroid of what they mirror, the load mirror
+       has no dummies, inp's spine beside tail couples 23.3 fF against inn's
+       13.7 fF, and the layout script has grown a general placer and router.
+     - medium
+     - All repaired when ota_core is redrawn with the fast copies.
+     - Not built yet. ota_core's drc, lvs and gain row stay as they are until
+       the redraw.
+   * - Z6
+     - The datasheet put the flow's slack under tt, marked the model row as
+       the model's alone, named the run of an older commit, and did not say
+       that the logic bench runs the model at its built-in defaults.
+     - low
+     - Corners and views as they are, the run of the final commit, the
+       defaults stated.
+     - reading the datasheet against the CI run
+   * - Z7
+     - Whole-neuron decks with the extracted ota_core run 1.8 times slower than
+       with its schematic, because each finger is its own device. reltol
+       1e-3 moves a packet by 0.3 LSB, so it is no way out.
+     - medium
+     - Locked rows ordered longest bench first. Fewer fingers or a merged
+       extraction remain as levers.
+     - CI time and the sum of bench run times, given with each CI run
+   * - Z8
+     - Power was judged at tt on the main supply alone.
+     - low
+     - Power reported at every corner with the currents of vreset and vth.
+       The row stays at tt.
+     - power bench (supply_ma, vreset_ua, vth_ua)

@@ -21,7 +21,10 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 
 # Benches whose figure is not a transistor simulation, whatever values.csv says of their netlist
-SOURCES = {"model": "model", "logic": "RTL and model", "logic_reset": "RTL", "flow": "routed layout"}
+SOURCES = {"logic": "RTL and model (built-in defaults)", "logic_reset": "RTL", "flow": "routed layout"}
+
+# Benches that no SPICE corner bears on, and where their figure comes from instead
+CORNERLESS = {"flow": "slow and fast Liberty", "logic": "no corner", "logic_reset": "no corner"}
 
 MARGIN_UV = 3 * timing.LSB * 1e6
 PATTERN_RUN = 95
@@ -179,7 +182,11 @@ def measured_value(row, entry, corner):
 def source(row, entry):
     if row["bench"] in SOURCES:
         return SOURCES[row["bench"]]
-    return ", ".join(sorted(entry["netlists"]))
+    netlists = ", ".join(sorted(entry["netlists"]))
+    if row["bench"] == "model":
+        # the model bench scores the model against a transistor run of the same pattern
+        return f"model against {netlists}" if netlists else "model"
+    return netlists
 
 
 def fmt(value):
@@ -189,11 +196,13 @@ def fmt(value):
 
 def cell(row, entry, corner, config):
     if corner not in row_corners(row, config):
-        return "not run"
+        return "no SPICE corner" if row["bench"] in CORNERLESS else "not run"
     found = measured_value(row, entry, corner)
     if found is None:
         return "not measured"
     value, note = found
+    if row["bench"] in CORNERLESS:
+        note = f" ({CORNERLESS[row['bench']]})"
     if not within(row, value):
         return f"**{fmt(value)} miss**{note}"
     return f"{fmt(value)}{note}"
@@ -400,8 +409,8 @@ def render(run, config, figures, commit):
     lines += ["Membrane noise", "~~~~~~~~~~~~~~", ""]
     lines += paragraph(
         f"Estimates from .noise (noise bench, {noise_netlist}). The sums after 16 and "
-        f"{PATTERN_RUN} cycles add the per-cycle noise in quadrature and 0.8 of the Caz sample "
-        "linearly in every cycle."
+        f"{PATTERN_RUN} cycles add the per-cycle noise in quadrature and the carry times the Caz "
+        "sample, weighted for that run, linearly in every cycle."
     )
     lines += table
 

@@ -72,6 +72,10 @@ def test_tables_from_a_run(project):
     # a row that the run has no figure of is never printed as a number
     assert cells(text, "Model against")[2:] == ["not measured"] * 3 + ["LSB", "model"]
 
+    # the flow's figure is placed under the Liberty corners it was timed at, not under tt
+    assert cells(text, "Logic setup slack")[2:] == [
+        "4.483 (slow and fast Liberty)", "no SPICE corner", "no SPICE corner", "ns", "routed layout"]
+
     # worst of the samples in either order, by distance to the limits
     assert cells(text, "Threshold error after trim")[2:5] == ["not run", "-0.75 (worst of 3)", "**1.25 miss** (worst of 3)"]
     assert cells(text, "Offset before trim")[2:5] == ["not run", "6 (sigma of 3)", "6 (sigma of 3)"]

@@ -83,3 +83,12 @@ figure = "model.max_error_lsb"
 max = 2
 unit = "LSB"
 about = "Model against the transistors"
+
+[[spec]]
+name = "logic_setup_slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "the flow times its own Liberty corners"
+about = "Logic setup slack"
