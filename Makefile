@@ -42,7 +42,7 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	test -s $@
 
 # charge_core reads its transistors from the schematics
-$(LAYOUT)/charge_core.gds: layout/charge_core.tcl spice/synapse.spice spice/integrator_network.spice spice/trimdac.spice
+$(LAYOUT)/charge_core.gds: layout/charge_core.tcl layout/mim_unit.tcl spice/synapse.spice spice/integrator_network.spice spice/trimdac.spice
 	mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/charge_core.tcl > $(LAYOUT)/charge_core.log 2>&1 || (cat $(LAYOUT)/charge_core.log; exit 1)
 	test -s $@

@@ -83,15 +83,7 @@ set buses {vss vdd vreset mask phi1 phi2 reset}
 
 # helpers, all in um on the 5 nm grid
 
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+source layout/mim_unit.tcl
 
 proc fail {message} {
     puts stderr "charge_core.tcl: $message"
@@ -351,11 +343,10 @@ proc draw_switch_cell {cell devices strips spine_order} {
 
 # MIM unit arrays, painted in the top cell
 #
-# A unit is a square of MIM with its mimcc inset 0.2 um and metal4 over that. Its own
-# metal3 bottom plate reaches 0.14 um past the MIM on three sides and 0.45 um on top,
-# where a via2 and a metal2 jog lead to a metal1 line in the channel left of the
-# column, and where a via3 ties a shorted dummy to the column's metal4. Columns of an
-# array have the same lines at the same places whatever nets they carry.
+# Units are drawn by mim_unit. From the top edge of a bottom plate a via2 and a metal2
+# jog lead to a metal1 line in the channel left of the column, and there a via3 ties a
+# shorted dummy to the column's metal4. Columns of an array have the same lines at the
+# same places whatever nets they carry.
 #
 # columns: list of {top lines units}, units bottom up as {size line short}, line an
 # index into lines or -1 for none. Returns the lines as {net x}.
@@ -377,10 +368,7 @@ proc draw_array {x0 y0 pitch largest strip_width line_count columns} {
             set half [expr {$size / 2.0}]
             set ux [grid [expr {$cx - $half}]]
             set uy [grid [expr {$cy - $half}]]
-            paint_box mimcap $ux $uy [expr {$ux + $size}] [expr {$uy + $size}]
-            paint_box metal3 [expr {$ux - 0.14}] [expr {$uy - 0.14}] [expr {$ux + $size + 0.14}] [expr {$uy + $size + 0.45}]
-            paint_box mimcapcontact [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $size - 0.2}] [expr {$uy + $size - 0.2}]
-            paint_box metal4 [expr {$ux + 0.195}] [expr {$uy + 0.195}] [expr {$ux + $size - 0.195}] [expr {$uy + $size - 0.195}]
+            mim_unit $ux $uy $size
             set tab [expr {$uy + $size + 0.24}]
             if {$short} { via via3 $cx $tab }
             if {$line >= 0} {

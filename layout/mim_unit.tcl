@@ -1,0 +1,21 @@
+# One MIM unit as the charge core's arrays draw it, shared with the parasitics bench
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# MIM square with its lower left corner at ux uy, mimcc inset 0.2 um and metal4 over
+# that. The metal3 bottom plate reaches 0.14 um past the MIM on three sides and 0.45 um
+# on top, where the plate's via2 and a shorted dummy's via3 land.
+proc mim_unit {ux uy size} {
+    paint_box mimcap $ux $uy [expr {$ux + $size}] [expr {$uy + $size}]
+    paint_box metal3 [expr {$ux - 0.14}] [expr {$uy - 0.14}] [expr {$ux + $size + 0.14}] [expr {$uy + $size + 0.45}]
+    paint_box mimcapcontact [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + $size - 0.2}] [expr {$uy + $size - 0.2}]
+    paint_box metal4 [expr {$ux + 0.195}] [expr {$uy + 0.195}] [expr {$ux + $size - 0.195}] [expr {$uy + $size - 0.195}]
+}
