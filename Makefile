@@ -13,7 +13,7 @@ PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 SIGNOFF_RUN ?= $(BUILD)/signoff/rioneuron
 
-.PHONY: all cosim layout layout-png flow pattern logic crossings headroom datasheet spiketrains test clean
+.PHONY: all cosim layout layout-png flow pattern logic crossings headroom parasitics datasheet spiketrains test clean
 
 all: cosim layout
 
@@ -76,6 +76,17 @@ crossings: all $(PYDEPS)
 	  'echo "$$0 at $$1"; signoff sim -j 1 --out $(BUILD)/crossings/$$0/$$1 $(CROSSINGS) $$0 --corner $$1 > $(BUILD)/crossings/logs/$$0.$$1.log 2>&1 || true'
 	$(PYTHON) -m rioneuron.crossings_table table --commit "$$(cat $(BUILD)/crossings/commit)" \
 	  $(CROSSINGS) $(BUILD)/crossings doc/crossings.rst
+
+# Parasitic figures of the extracted charge core at the three corners, into
+# doc/parasitics.rst. A missed row makes signoff exit 1, so its status is ignored
+# here and the table fails on any report that a run did not leave.
+parasitics: layout $(PYDEPS)
+	rm -rf $(BUILD)/parasitics && mkdir -p $(BUILD)/parasitics
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim -j 1 --out $(BUILD)/parasitics/$$corner signoff/charge_core.toml parasitics --corner $$corner \
+	    > $(BUILD)/parasitics/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) -m rioneuron.parasitics table $(BUILD)/parasitics doc/parasitics.rst
 
 # datasheet plots and results tables from the run that make test leaves, or from
 # SIGNOFF_RUN with COMMIT naming the commit it was run on
