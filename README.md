@@ -183,10 +183,11 @@ membrane plot to doc/membrane_tt.png:
     make pattern
 
 The tests build everything from source (the controller for d_cosim and the
-layout of ota_core), run the unit tests and then the whole sign-off of both
-configurations at once, signoff/ota_core.toml (the drawn amplifier alone)
-and signoff/rioneuron.toml (the neuron), each to its own log in build/test/,
-which is printed when both end. This is what CI runs, in 26 to 29 minutes on
+layouts of ota_core and charge_core), run the unit tests and then the whole
+sign-off of three configurations at once, signoff/ota_core.toml (the drawn
+amplifier alone), signoff/charge_core.toml (the drawn charge core alone, with
+its packets and parasitic figures) and signoff/rioneuron.toml (the neuron),
+each to its own log in build/test/, which is printed when all end. This is what CI runs, in 26 to 29 minutes on
 8 cores:
 
     make test
@@ -194,8 +195,10 @@ which is printed when both end. This is what CI runs, in 26 to 29 minutes on
 `make logic` runs the controller's self-checking bench and its reset test in
 Icarus and prints their figures (logs in build/logic/).
 
-`make layout` draws ota_core into build/layout/ with Magic, and `make
-layout-png` renders doc/ota_core_layout.png. `make crossings` runs each
+`make layout` draws ota_core and charge_core into build/layout/ with Magic,
+and `make layout-png` renders doc/ota_core_layout.png. `make parasitics` runs
+the charge core's parasitics bench at the three corners and writes the table
+in doc/parasitics.rst. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
 CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 
