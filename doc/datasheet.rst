@@ -931,6 +931,13 @@ project's pending list:
   and ss_cold sample 1 is at -0.5625 LSB, while the binding row at 1 LSB is
   met.
 
+The drawn charge core has parasitic rows of its own on its extracted layout
+(signoff/charge_core.toml, tabled in doc/parasitics.rst by ``make
+parasitics``). The phase and data couplings meet them, and two are missed and
+pending: wiring on X is 11.8% of the synapse capacitance at tt and 14.5% at
+ff_hot against 10%, and Cf is 150.50 to 150.74 synapse units against 150
+within 0.1%.
+
 The fire-free run of the 100-cycle pattern is longer than the run whose
 3-sigma noise fits the pattern's margin (section Membrane noise and the
 fire-free run). The transient benches are noiseless, so this is shown by the

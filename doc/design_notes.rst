@@ -412,6 +412,116 @@ Filter resistors drawn in units
    unit of a matched group is drawn alike, so the sink and mirror ratios
    hold. The extracted figures above include this.
 
+Parasitics of the drawn charge core
+-----------------------------------
+
+The figures here come from the extracted layout of charge_core, through the
+parasitics bench (``signoff sim signoff/charge_core.toml parasitics --corner
+C`` and ``make parasitics``, tabled in doc/parasitics.rst) unless a note says
+a scratch extraction. A scratch extraction ran ``make layout`` and ``signoff
+extract signoff/charge_core.toml charge_core`` on a copy of the project with
+the change named, and the bench's figure code at tt. Where the change leaves
+plates unconnected, so that the layout no longer matches the schematic, Magic
+extracted the copy's GDS directly with signoff's settings (no resistance, no
+threshold).
+
+Plate-to-plate capacitance of the MIM units
+   Magic's extraction puts a capacitor between the two plates of every MIM
+   unit, on top of the unit itself: 0.389 fF for a lone 2 um unit as our
+   arrays draw it (layout/mim_unit.tcl), 0.185, 0.200 and 0.096 fF for the
+   trim DAC's 1.37, 1.425 and 1 um squares, and 141.6 fF beside Cc's
+   3.224 pF in ota_core (``signoff extract signoff/ota_core.toml ota_core``).
+   The kit's Magic technology file (sky130A, extract section) lists the cap1
+   plane, which holds the MIM layer, after every metal in its planeorder,
+   with a comment that the MIM layers were put out of order on purpose. The
+   default capacitance rules take the shielding planes from that order, so
+   nothing lies between metal3 and metal4, and metal4 over metal3 counts its
+   overlap rule of 84.03 aF/um2 and its edge rules of 70.52 and 42.64 aF/um
+   even where the MIM's top plate lies between them. Cc shows it plainly:
+   the area rule over its 1600 um2 alone gives 134 fF of the 141.6 fF.
+
+   That capacitance is not there. The SkyWater PDK documentation (Device
+   Details, MiM capacitors) describes the device as a thin dielectric over
+   metal3 with a thin conductor on top, which is the top plate, joined to
+   metal4 by the mimcc vias. Wherever our metal4 lies inside the MIM area
+   (it is inset 0.195 um from the MIM edge), the top plate at its own
+   potential sits between it and metal3, and the field between the plates is
+   the one the kit's model already holds. The model used by signoff's
+   header (the kit's continuous SPICE models, MIM capacitor section) gives
+   C = Ca (w + dw)(l + dw), with Ca = 2.0 fF/um2 and dw = 0.15 um at tt, and
+   dw carries the fringe at the edges (9.245 fF for a 2 um unit, of which
+   1.245 fF is fringe). The other form of the kit's model, with camimc
+   2.0 fF/um2 and cpmimc 0.19 fF/um, does the same with a perimeter term.
+   The extracted plate-to-plate figure is therefore counted twice, by 4.2%
+   on a 2 um unit at tt, 4.0% on the trim squares of 1.37 and 1.425 um,
+   3.6% on the 1 um square and 4.4% on Cc. The row mim_plate_to_plate in
+   signoff/pending records it as a limitation of the tool.
+
+   Every extracted simulation carries these extra plates, and the
+   consequence is small. Each 2 um unit is drawn by the same procedure, so
+   each carries the same 0.389 fF and the ratios between synapse units and
+   Cf are untouched by it. The trim steps read 0.2 to 0.6% small against
+   Cf, which the start-up search takes out. Cc 4.4% high makes the extracted
+   loop slightly slower than the real one. The parasitics bench takes the
+   lone unit's figure off every unit between the same two nets before it
+   forms any figure, and adds what remains to the model value at the corner.
+
+Units at the ends of a column
+   To see whether every ratioed unit has the same surroundings, a scratch
+   extraction left the bottom plate of every synapse and Cf unit
+   unconnected, so each unit's plate-to-plate figure stood on its own net.
+   The 234 units inside the columns all gave 0.529 fF, equal to three
+   digits across the 18 columns, and the 36 units in the first and last
+   rows gave 0.634 fF. The dummy row beyond them has its bottom plate on the
+   column's top-plate net (a shorted dummy), so an end unit's bottom plate
+   sees 0.105 fF more of its own top-plate net beside it. Rows 0 and 14 are
+   bit 3 in a synapse column and Cf in a Cf column, so bit 3 gets 0.026 fF
+   more a unit from it and Cf 0.014 fF. The eight synapses agree with each
+   other: no bit spreads by more than 0.003 fF a unit over them.
+
+Cf 0.4% above 150 units
+   The cf_units row reads 150.60 at tt, 150.50 at ss_cold and 150.74 at
+   ff_hot against 150 within 0.1%. Each Cf unit carries 0.192 fF beyond the
+   lone unit, and X's 3.72 fF to vmem adds 0.025 fF a Cf unit, because X
+   sits on S while a packet moves. The synapse units carry 0.179 fF on
+   average: 0.202 fF for bit 3 and 0.149 to 0.155 fF for the others. Three
+   things make the difference. X couples to vmem through the metal1 lines
+   of each Cf column, whose last line runs beside the bottom plates of the
+   synapse column on its left. The lines and jogs of a column couple to that
+   column's own top plates (against the scratch extraction above) by
+   0.036 fF for every bit 3 unit, whose line is the nearest, 0.009 to
+   0.015 fF for the other bits and 0.037 fF for every Cf unit, whose four
+   lines are all vmem. And the end units above give bit 3 and Cf more than
+   the others. The worst bit is bit 2 of every synapse, 0.72% light against
+   Cf/150 at tt (0.03 LSB at weight 4). Two layout changes were tried by
+   scratch extraction:
+
+   - grounded metal4 between the columns 0.3 um wide instead of 0.5 um:
+     150.62 units, bit gain error 0.68%;
+   - a grounded metal1 line in the place nearest each column, the plate and
+     vmem lines one place further out: 150.74 units, bit gain error 0.68%,
+     because X to vmem grew to 5.0 fF.
+
+   A fix has to keep every metal1 line out of reach of the top plates and
+   give the end units the same neighbours as the others. That is a redraw
+   of the array's channels and dummy rows, not made yet, and the row stands
+   in signoff/pending with its best figure.
+
+Wiring on X of 131 fF
+   The x_wiring row reads 11.8% at tt, 9.7% at ss_cold and 14.5% at ff_hot
+   against 10%: 131 fF beside 120 units of 9.245, 11.24 and 7.517 fF. X to
+   vss is 98 fF of it. A scratch extraction without the grounded metal4
+   between the columns took X to vss down by 57 fF, so those lines are
+   the largest part. A lone unit's top plate has 0.226 fF to the substrate
+   in Magic's extraction, through its own bottom plate, which would be
+   27 fF over 120 units. The remaining terms are 21 fF to the plates beyond
+   the lone figure, 5.7 fF to S and 3.7 fF to vmem. Without the grounded
+   lines X to S and X to vmem grow, and the row still reads 9.8% at tt and
+   would read about 12% at ff_hot, so the lines cannot simply go. Narrower
+   lines (0.3 um) give 11.5% at tt. The noise bench simulates the extracted
+   X, so the 16-cycle noise row sees the real carry. The row stands in
+   signoff/pending.
+
 Figures not met yet
 -------------------
 
