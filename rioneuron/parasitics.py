@@ -13,6 +13,7 @@ import re
 import statistics
 import subprocess
 import sys
+import textwrap
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -442,10 +443,11 @@ def render(reports, commit):
         return " ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
     worst = reports["tt"]["worst"]
-    text = [START, "",
-            f"Extracted layout of charge_core, from ``{COMMAND}`` (``signoff sim signoff/charge_core.toml "
-            f"parasitics`` at tt, ss_cold and ff_hot) on commit {commit}. The largest data lines are "
-            f"{worst['data_x']} onto X, {worst['data_s']} onto S and {worst['data_n']} onto N.", "",
+    about = (f"Extracted layout of charge_core, from ``{COMMAND}`` (``signoff sim signoff/charge_core.toml "
+             f"parasitics`` at tt, ss_cold and ff_hot) on commit {commit}. Rerun the target rather than "
+             f"editing this part. The largest data lines are {worst['data_x']} onto X, {worst['data_s']} "
+             f"onto S and {worst['data_n']} onto N.")
+    text = [START, "", *textwrap.wrap(about, 78, break_on_hyphens=False, break_long_words=False), "",
             rule, line(header), rule, *(line(row) for row in body), rule, "", END]
     return "\n".join(text) + "\n"
 

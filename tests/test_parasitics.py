@@ -212,7 +212,9 @@ def test_the_table_names_its_command_and_holds_every_row():
     reports = {corner: {"figures": result, "worst": worst} for corner in parasitics.CORNERS}
     text = parasitics.render(reports, "abc1234")
     assert text.startswith(parasitics.START) and text.rstrip().endswith(parasitics.END)
-    assert "make parasitics" in text and "abc1234" in text and "extracted layout" in text.lower()
+    words_only = " ".join(text.split())
+    assert "make parasitics" in words_only and "abc1234" in words_only
+    assert "extracted layout" in words_only.lower()
     for _, words, _, _ in parasitics.ROWS:
         assert words in text
 
