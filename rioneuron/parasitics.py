@@ -434,7 +434,7 @@ def render(reports, commit):
             value = reports[corner]["figures"].get(key)
             if value is None:
                 raise ParasiticsError(f"no {key} at {corner}")
-            values.append(f"{value:.4g}")
+            values.append(f"{value:.2f}" if abs(value) >= 100 else f"{value:.4g}")
         body.append([words, *values, unit, budget])
     widths = [max(len(row[i]) for row in [header, *body]) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
