@@ -1,0 +1,101 @@
+Parasitics of the charge core
+=============================
+
+The charge core (the eight synapses, the integrator network and the trim DAC)
+is drawn as one cell so that the couplings onto X, S and N can be read from
+its extracted layout. The parasitics bench (``rioneuron.parasitics``, a command
+bench of signoff/charge_core.toml) reads the netlist that signoff extracts with
+Magic and prints the figures below at each corner.
+
+Magic puts capacitance between the two plates of every MIM unit, from metal4
+over metal3 through the unit's own top plate, which the kit's model already
+holds (see the design note "Plate-to-plate capacitance of the MIM units"). The
+bench therefore draws one lone unit of each size with the same script as the
+arrays (layout/mim_unit.tcl), extracts it as signoff extracts the core, and
+takes that lone unit's plate-to-plate figure off every unit between the same
+two nets. What remains between a top-plate net and a bottom-plate net is
+wiring and the unit's surroundings. A unit's capacitance is then the kit's
+model value at the corner, evaluated by ngspice, plus that remainder.
+
+The figures are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Phase coupling onto X
+     - C(phi2, X) less C(phi1, X), as a magnitude
+   * - Data line onto X, S or N
+     - the largest capacitance from a spike, weight, sign, mask, trim, cal or
+       reset port to that node
+   * - Wiring on X
+     - every capacitance on X except the synapse units' model values and lone
+       figures, against the 120 synapse units' model value
+   * - Cf in units
+     - Cf against the mean synapse unit, both as model value plus remainder.
+       Cf includes X's capacitance to vmem, because X sits on S while a packet
+       moves and that capacitance then works as part of Cf
+   * - Bit gain error
+     - the worst of every synapse bit's capacitance against 1, 2, 4 or 8
+       times Cf/150
+   * - Unit beyond the lone unit
+     - the remainder per unit, averaged over the eight synapses for each bit
+   * - S to ground
+     - C(S) to vss, vdd and vreset, which lowers the integrate-phase feedback
+       factor
+   * - Caz bottom plates
+     - 320 times a lone unit's bottom plate to substrate, an upper estimate of
+       the Caz share of S to ground
+
+The budgets are the project's own rows in signoff/charge_core.toml. S to
+ground and the Caz bottom plates are reported without a bound.
+
+Results
+-------
+
+.. generated parasitics table: start
+
+Extracted layout of charge_core, from ``make parasitics`` (``signoff sim
+signoff/charge_core.toml parasitics`` at tt, ss_cold and ff_hot) on commit
+197e9bf. Rerun the target rather than editing this part. The largest data
+lines are reset onto X, reset onto S and reset onto N.
+
+=========================================== ======= ======= ======= ===== ===============
+Figure                                      tt      ss_cold ff_hot  Unit  Budget
+=========================================== ======= ======= ======= ===== ===============
+Net coupling of phi2 less phi1 onto X       0       0       0       fF    at most 0.02
+Largest data line onto X                    0.03655 0.03655 0.03655 fF    at most 0.1
+Largest data line onto S                    0.02759 0.02759 0.02759 fF    at most 0.1
+Largest data line onto N                    0.03972 0.03972 0.03972 fF    at most 0.1
+Wiring on X against the synapse units       11.81   9.715   14.53   %     at most 10
+Cf against the mean synapse unit            150.60  150.50  150.74  units 150 within 0.1%
+Worst bit gain against Cf                   0.7168  0.592   0.877   %
+Bit 3 unit beyond the lone unit (mean)      0.2024  0.2024  0.2024  fF
+Bit 2 unit beyond the lone unit (mean)      0.1487  0.1487  0.1487  fF
+Bit 1 unit beyond the lone unit (mean)      0.1553  0.1553  0.1553  fF
+Bit 0 unit beyond the lone unit (mean)      0.1552  0.1552  0.1552  fF
+Largest spread of a bit over the synapses   0.0028  0.0028  0.0028  fF
+Cf unit beyond the lone unit (mean)         0.1917  0.1917  0.1917  fF
+X to vmem, part of Cf in integrate          3.723   3.723   3.723   fF
+Largest synapse plate onto S                0.3179  0.3179  0.3179  fF
+S to vss, vdd and vreset                    307.27  307.27  307.27  fF
+Caz bottom plates to substrate (lone units) 151.13  151.13  151.13  fF
+Unit from the kit's model                   9.245   11.24   7.517   fF
+Lone unit plate to plate, taken off         0.3887  0.3887  0.3887  fF
+=========================================== ======= ======= ======= ===== ===============
+
+.. generated parasitics table: end
+
+The phase lines and the data ports meet their budgets. phi1 and phi2 reach X
+through no extracted capacitance at all, and the largest data coupling is
+the reset port at 0.04 fF onto N. The integrator's own switch gates are not
+data lines and are left out of those rows, but they are the largest lines
+onto each node: gd (the dummy on N) with 0.126 fF onto N, gx1 with 0.103 fF
+onto X and gs with 0.094 fF onto S.
+
+Two rows are missed and stand in signoff/pending. Wiring on X is 131 fF, which
+is 11.8% of the synapse units at tt and 14.5% at ff_hot, where the MIM is
+smallest. Cf comes out 0.3 to 0.5% above 150 units. Their causes and the
+layout changes tried are in the design notes under "Parasitics of the drawn
+charge core".
