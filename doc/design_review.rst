@@ -324,7 +324,7 @@ benches do not exist and settling_10mhz stays on signoff/pending.
      - The charge core is drawn and extracted as one cell with phi1 and phi2
        as a symmetric pair, a budget of 0.02 fF on their net coupling onto X,
        and a drift row of 0.015 LSB a cycle.
-     - charge_core's parasitics bench (phase_net_x_ff and its row); the
+     - charge_core's parasitics bench (row phase_coupling_x); the
        idle_drift row on the accumulate bench at every corner
    * - Y4
      - Finding the trim, the pattern and the model in the 10 MHz mode would
