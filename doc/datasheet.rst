@@ -293,9 +293,14 @@ the results, over 20 mismatch samples at ss_cold and at ff_hot.
 A search that ends on code 0 or 63 has run into the end of the trim range.
 Either the offset is larger than the range, or the comparator is stuck and
 gave the same decision six times. ready rises all the same, and
-trim_saturated rises with it and stays high until the next rst_n. The logic bench runs the search against a
-comparator stuck at either level and with rst_n arriving during the search and
-during the hand-over.
+trim_saturated rises with it and stays high until the next rst_n.
+
+The logic bench (``make logic``) runs the controller in Icarus against the
+real-number model at its built-in defaults (ideal gains, no drift, leak or
+residue, a 1 mV half step). Each scene sets only the reset level, the trim
+step and the comparator's offset, which it sweeps over the trim range and
+beyond. Scenes with a comparator stuck at either level and with rst_n arriving
+during the search and during the hand-over are among them.
 
 Behavioural model
 -----------------
