@@ -33,13 +33,20 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 	cd $(COSIM) && ngspice vlnggen neuron_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -s $@
 
-# ota_core and charge_core drawn by Magic from the kit's device generators
-layout: $(LAYOUT)/ota_core.gds $(LAYOUT)/charge_core.gds
+# ota_core and charge_core drawn by Magic from the kit's device generators, and
+# ota_core's extraction with its fingers merged for the neuron's benches
+layout: $(LAYOUT)/ota_core.gds $(LAYOUT)/charge_core.gds $(BUILD)/merged/ota_core.spice
 
 $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl > $(LAYOUT)/ota_core.log 2>&1 || (cat $(LAYOUT)/ota_core.log; exit 1)
 	test -s $@
+
+# Magic's flat extraction, as signoff makes it, with each group of parallel fingers
+# as one device. The neuron's configuration simulates this netlist.
+$(BUILD)/merged/ota_core.spice: $(LAYOUT)/ota_core.gds rioneuron/merge_fingers.py
+	signoff extract signoff/ota_core.toml ota_core > $(LAYOUT)/ota_core_extract.log 2>&1 || (cat $(LAYOUT)/ota_core_extract.log; exit 1)
+	$(PYTHON) -m rioneuron.merge_fingers $(BUILD)/extracted/ota_core.spice $@
 
 # charge_core reads its transistors from the schematics
 $(LAYOUT)/charge_core.gds: layout/charge_core.tcl layout/mim_unit.tcl spice/synapse.spice spice/integrator_network.spice spice/trimdac.spice

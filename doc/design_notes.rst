@@ -522,6 +522,30 @@ Wiring on X of 131 fF
    X, so the 16-cycle noise row sees the real carry. The row stands in
    signoff/pending.
 
+Idle drift on the extracted core
+   With the charge core extracted, the membrane drifts by -0.0150, -0.0054
+   and -0.0199 LSB a cycle at tt, ss_cold and ff_hot over the accumulate
+   bench's 16 idle cycles after a fire, against +0.0036 at tt on the
+   schematic (``signoff sim signoff/rioneuron.toml accumulate --corner C``,
+   with ``--schematic`` for the last). The step is the same in every idle
+   cycle, so it is a charge left on Cf each cycle and not a reset settling.
+   Scratch copies of the extracted netlist, passed through a scratch
+   configuration's extracted key, placed it at tt:
+
+   - every coupling between two signal nets replaced by the same capacitance
+     from each net to vss: +0.0007 LSB a cycle;
+   - only the couplings that do not touch X, S or N so replaced: -0.0063;
+   - only those that touch X, S or N (MIM plate pairs kept): -0.0093;
+   - only the plate-to-plate pairs of the MIM units so replaced: -0.0102;
+   - the couplings of X alone removed: -0.0143, and S to vss removed:
+     -0.0189.
+
+   No single coupling carries it. The couplings between the switch drivers
+   move the edges of gx1 and gx2 against each other, and those onto X, S
+   and N add charge while X floats, and the two parts add. The X switches
+   were balanced for charge injection on the schematic (XMx1 against XMx2),
+   so the balance has to be found again on the extracted core.
+
 Figures not met yet
 -------------------
 
