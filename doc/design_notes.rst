@@ -179,6 +179,62 @@ Drift of 1.0 mV a cycle from the comparator's reset kick stored on Caz
    4``). The row phases_comparator_reset_late keeps the end of strobe at
    least 1.5 ns after phi1r.
 
+Reset levels that seemed to remember a history
+   Two decks of the analog part that differed only after 2 us had kept
+   their reset levels 0.6 to 0.8 LSB apart through ten resets (design
+   review, Z3). We looked for the node with the reset_memory bench, which
+   holds two copies of the analog part in one deck on shared ideal sources,
+   each through its own resistors, so both are solved on the same time
+   steps. Part b takes its membrane to -60 LSB, back up to +150 LSB and
+   fires, while part a idles, and then both are reset ten times. The
+   largest difference of their reset levels over the ten resets is 0.0037,
+   0.0063 and 0.0010 LSB at tt, ss_cold and ff_hot, all of it after the
+   first reset (``signoff sim signoff/rioneuron.toml reset_memory --corner
+   C``, extracted ota_core and charge_core). A history of four fires from
+   1.08 V gave 0.0005 LSB or less at all three corners, and that history
+   and an idle part run as two separate decks at ss_cold gave the same
+   reset levels to 0.0003 LSB (scratch decks). In a scratch copy of the
+   pair whose part b went to -60 LSB and fired from 1.31 V, with the
+   comparator's tail, p1, p2, o1, o2 and latch, the synapse latches, X, S,
+   N, vmem and the bias lines saved, no node differed by more than 7 uV
+   after the first reset. The largest were the filtered bias lines (vbc
+   6 uV, vbn and vbr 4 uV), which fall by half or more each cycle, and vmem
+   differed by 0.5 uV. The circuit keeps no memory of what it did inside
+   the membrane range, and these histories did not bring back the 0.6 to
+   0.8 LSB.
+
+   The first resets from the rail do remember. The operating point leaves
+   S, X and N floating in phase 2, so every bench starts with the amplifier
+   saturated and vmem at the supply. The first reset brings xc, n1 and the
+   tail back by several hundred millivolts, and through the gate
+   capacitance of XMsink and XM5 this kicks the filtered lines (vbn by
+   +7.5 mV and vbt by +1.0 mV at the next compare, ss_cold). The lines
+   relax through their 30 kohm filters, vbn with about 140 ns, and the
+   reset level follows them, because it is vreset plus the amplifier's
+   offset at that reset. The bench prints part a's first four resets
+   against its last one: -0.73, -0.15, -0.027 and -0.005 LSB at tt, -0.85,
+   -0.16, -0.036 and -0.008 LSB at ss_cold, and -0.82, -0.13, -0.018 and
+   -0.002 LSB at ff_hot. Scratch copies of the pair at ss_cold, with 1 nF
+   added on one line in part b alone, confirm where it lives. With vbn held
+   the first two resets sit 0.27 and 0.05 LSB low, with vbt held 0.66 and
+   0.12 LSB, with vbc held nothing changes, and with vbn, vbt, vbr and vbc
+   all held only 0.07 LSB is left after the first reset and nothing after
+   the second. A part started through .ic near its reset state (vmem, N,
+   S, X, n1, xc, d1 and the tail) is within 0.001 LSB of the settled level
+   at its first reset. An .ic on vmem alone is not enough, because the
+   island floats again before the first edge and the amplifier returns to
+   the rail.
+
+   This matters only at start-up. The controller's first trial is compared
+   at the third edge and reads the reset made at the second, which sits
+   0.13 to 0.16 LSB low over the corners. It can turn the MSB decision only
+   where the offset lies within about 0.6 mV of it. The filters set the
+   amplifier's noise sample on Caz, so they cannot be made faster without
+   raising it, and no circuit change was made. Holding rst_req two cycles
+   longer after rst_n would let the first trial read the fourth reset
+   (0.008 LSB at ss_cold), at two cycles more per start-up and a change to
+   the controller, its model and the logic and trim benches.
+
 Synapse and trim DAC
 --------------------
 
