@@ -206,8 +206,8 @@ Reset levels that seemed to remember a history
    The first resets from the rail do remember. The operating point leaves
    S, X and N floating in phase 2, so every bench starts with the amplifier
    saturated and vmem at the supply. The first reset brings xc, n1 and the
-   tail back by several hundred millivolts, and through the gate
-   capacitance of XMsink and XM5 this kicks the filtered lines (vbn by
+   tail back by 0.2 to 0.6 V, and through the gate capacitance of XMsink
+   and XM5 this kicks the filtered lines (vbn by
    +7.5 mV and vbt by +1.0 mV at the next compare, ss_cold). The lines
    relax through their 30 kohm filters, vbn with about 140 ns, and the
    reset level follows them, because it is vreset plus the amplifier's
@@ -228,12 +228,17 @@ Reset levels that seemed to remember a history
    This matters only at start-up. The controller's first trial is compared
    at the third edge and reads the reset made at the second, which sits
    0.13 to 0.16 LSB low over the corners. It can turn the MSB decision only
-   where the offset lies within about 0.6 mV of it. The filters set the
-   amplifier's noise sample on Caz, so they cannot be made faster without
-   raising it, and no circuit change was made. Holding rst_req two cycles
-   longer after rst_n would let the first trial read the fourth reset
-   (0.008 LSB at ss_cold), at two cycles more per start-up and a change to
-   the controller, its model and the logic and trim benches.
+   where the offset lies within about 0.6 mV of it. Samples 1 and 2 of the
+   trim bench at ss_cold end on codes 33 and 41 with +0.0625 LSB each,
+   whether rst_n is released at 50 ns or at 450 ns, where the first trial
+   reads the fourth reset (``signoff sim signoff/rioneuron.toml trim
+   --corner ss_cold --samples 2``, the second with RST_RELEASE changed in a
+   scratch copy). The filters set the amplifier's noise sample on Caz, so
+   they cannot be made faster without raising it, and no circuit change was
+   made. Holding rst_req two cycles longer after rst_n would let the first
+   trial read the fourth reset (0.008 LSB at ss_cold), at two cycles more
+   per start-up and a change to the controller, its model and the logic and
+   trim benches.
 
 Synapse and trim DAC
 --------------------
