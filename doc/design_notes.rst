@@ -691,6 +691,35 @@ Python requirements on a fresh clone
    installs requirements.txt once per build tree, records it in
    build/requirements.stamp, and keeps no pip cache, so an empty HOME works.
 
+Whole-neuron decks slowed by ota_core's fingers
+   Magic extracts each finger as a device, so the extracted ota_core holds
+   197 transistors against the schematic's 25 and made a whole-neuron deck
+   about 1.8 times slower than its schematic. make layout now merges
+   Magic's flat extraction (``signoff extract signoff/ota_core.toml
+   ota_core``) with rioneuron/merge_fingers.py, which joins the fingers that
+   share gate, bulk, length, width and their two diffusion nets into one
+   device of the summed width with nf set to their count, so the model still
+   sees the drawn finger (26 devices, the input pair's dummies among them).
+   Each net keeps its fingers' junction area and
+   perimeter, and every capacitor and resistor is copied. The neuron's
+   configuration simulates this netlist through its extracted key, and
+   ota_core's own configuration keeps Magic's. A merged device has one
+   mismatch draw of its whole area (the kit's mismatch scales with
+   1/sqrt(l w)), which is what its fingers average to. Against Magic's flat
+   netlist, run side by side with ``signoff sim``:
+
+   - packets at tt: worst bit error 0.0537 against 0.0534 LSB, reset offset
+     -7.934 against -7.933 mV, 45 s against 63 s;
+   - loop at tt: pm_integrate 90.147 against 90.149, pm_hold 89.003 against
+     89.005 and pm_reset 65.465 against 65.461 degrees;
+   - trim at ss_cold over 20 samples: offset before trim 5.53 mV sigma
+     against 5.27 mV, where the sampling error of a sigma of 20 is about
+     0.85 mV, and every threshold error within 0.19 LSB.
+
+   A first merge without nf gave the input pair one 360 um device, whose
+   narrow-width terms differ from a 15 um finger's, and moved the reset
+   offset by 1.8 mV at tt.
+
 Controller and model
 --------------------
 
