@@ -195,8 +195,12 @@ each to its own log in build/test/, which is printed when all end. This is what 
 `make logic` runs the controller's self-checking bench and its reset test in
 Icarus and prints their figures (logs in build/logic/).
 
-`make layout` draws ota_core and charge_core into build/layout/ with Magic,
-and `make layout-png` renders doc/ota_core_layout.png. `make parasitics` runs
+`make layout` draws ota_core and charge_core into build/layout/ with Magic and
+writes ota_core's extraction with its parallel fingers merged into
+build/merged/, which the neuron's benches simulate (doc/design_notes.rst,
+section Benches, gives its agreement with Magic's flat netlist). `make
+layout-png` renders doc/ota_core_layout.png and doc/charge_core_layout.png.
+`make parasitics` runs
 the charge core's parasitics bench at the three corners and writes the table
 in doc/parasitics.rst. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
@@ -225,10 +229,10 @@ flow bench.
 | benches/ | ngspice decks, one a bench, the fixtures of the whole neuron and of its analog part, and the Icarus testbenches of the controller and the model |
 | rtl/ | the controller, its d_cosim wrapper and the real-number model of the analog part |
 | flow/ | the controller's ORFS configuration, constraints and flow script |
-| layout/ | the Magic script that draws ota_core, and its picture script |
+| layout/ | the Magic scripts that draw ota_core and charge_core, and the picture script |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | headroom/ | the configuration that simulates the amplifier's schematic for its saturation margins, outside CI |
-| rioneuron/ | measurement code, pattern and block-simulation stimulus generators, trim and model benches, runner of the Icarus benches, spike trains, datasheet scripts |
+| rioneuron/ | measurement code, pattern and block-simulation stimulus generators, trim, model and parasitics benches, the finger merge, runner of the Icarus benches, spike trains, datasheet scripts |
 | tests/ | unit tests; tests/cases/ holds the generated patterns, tests/faults/ the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, crossings, long spike trains and plots |
