@@ -7,9 +7,10 @@
 set synapse_rows {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 
 # Columns of the unit array, left to right: S for a synapse column (in order 0 to 7),
-# C for fifteen units of Cf, D for a dummy column. Every synapse column sits between
-# two Cf columns, and no Cf column touches another, so each sees the same neighbours.
-set unit_columns {C S C S C S C S C D C S C S C S C S C}
+# C for fifteen units of Cf. The synapses sit together in the middle, so X meets S
+# on two sides of its block only and its strap stays short. Cf's centroid is the
+# synapses', and each synapse lies within four columns of it.
+set unit_columns {C C C C C S S S S S S S S C C C C C}
 
 # Trim DAC half units, one string a column, bottom up: O opposing array, 0 to 5 the
 # code bits, D and U the half-step squares, a dash a shorted dummy
@@ -33,7 +34,7 @@ set caz_columns 20
 set caz_rows 16
 
 # unit pitch and plate sizes, um
-set unit_pitch 3.8
+set unit_pitch 4.0
 set synapse_unit 2.0
 set trim_unit 1.37
 
@@ -63,7 +64,12 @@ set trim_strips {
 # Spines of each switch cell, left to right. Nets not named here follow in order of
 # first use. A repeated vss is a grounded shield line, a dash an empty place.
 set synapse_spines {plate3 plate2 plate1 plate0 vss vdd vreset phi1 phi2 mask spike sign w3 w2 w1 w0}
-set network_spines {vss - n - vss - x - vss - s vss vmem vdd vreset phi1e phi2e reset}
+set network_spines {vss - n - vss - s - vss - x - vss vmem vdd vreset phi1e phi2e reset}
+
+# Tracks below the strips come in name order, except those listed, which come first in
+# the order given. The network keeps a quiet track between s and vmem, whose coupling
+# would add to Cf, and next to x.
+set network_tracks {n s vreset vmem vss x}
 set trim_spines {oppose plate5 plate4 plate3 plate2 plate1 plate0 half_down half_up vss vdd vreset rst cal
                  code5 code4 code3 code2 code1 code0}
 
@@ -76,6 +82,7 @@ set bus_pitch 1.0
 set bus_width 0.5
 set line_pitch 0.42
 set strip_width 0.6
+set unit_strip 0.3
 set line_width 0.26
 
 # buses below the cell row, top down
@@ -200,7 +207,7 @@ proc device_cell {kind width length} {
 # gates. The listed nets, and any net used on more than one side of a strip, get a
 # vertical metal3 spine left of the strips. Returns the spines as {net x}, the
 # cell's height and its width.
-proc draw_switch_cell {cell devices strips spine_order} {
+proc draw_switch_cell {cell devices strips spine_order track_order} {
     global device_shape track_pitch track_width spine_pitch spine_width
 
     # strips: the devices in each and the nets on each side
@@ -263,6 +270,8 @@ proc draw_switch_cell {cell devices strips spine_order} {
             lappend above [dict get $values gate]
         }
         set below [lsort -unique $below]
+        set below [concat [lmap net $track_order { if {$net ni $below} continue; set net }] \
+            [lmap net $below { if {$net in $track_order} continue; set net }]]
         set above [lsort -unique $above]
         set bottom_height 0
         set top_height 0
@@ -381,7 +390,7 @@ proc draw_array {x0 y0 pitch largest strip_width line_count columns} {
             incr r
         }
         set top_y [expr {$y0 + ([llength $units] - 1) * $pitch}]
-        vline metal4 $cx [expr {$y0 - $largest / 2.0}] [expr {$top_y + $largest / 2.0 + 0.45}] $strip_width
+        vline metal4 $cx [expr {$y0 - $largest / 2.0}] [expr {$top_y + $largest / 2.0 + $::mim_tab}] $strip_width
         foreach net $nets x $line_x {
             vline metal1 $x [expr {$y0 - $pitch / 2.0}] [expr {$top_y + $largest / 2.0 + 0.6}] $line_width
             lappend lines [list $net $x]
@@ -389,6 +398,109 @@ proc draw_array {x0 y0 pitch largest strip_width line_count columns} {
         incr c
     }
     return $lines
+}
+
+# The synapse and Cf array
+#
+# Each column's lines run under its own bottom plates, out of sight of every top
+# plate. A unit's via2 and a metal2 jog across all four lines sit under the plate's
+# top tab, and a grounded metal2 line fills each gap between rows, starting under the
+# tab's edge, so nothing between the lines and metal4 is left open. The outer
+# columns and the first and last rows are dummies on vss, so an end unit has a
+# quiet plate beside it as the inner ones do. A column's metal4 strip leaves through
+# the dummy row at one end; that dummy's top plate is tied down beside the strip.
+#
+# columns: list of {top exit lines units}, top x, s or vss, exit up or down, units
+# bottom up as {line short} for the rows between the dummies. Returns the lines as
+# {net x}.
+set line_offsets {-0.63 -0.21 0.21 0.63}
+
+proc draw_unit_array {x0 y0 columns} {
+    global unit_pitch synapse_unit unit_strip line_width line_offsets mim_tab
+    set half [expr {$synapse_unit / 2.0}]
+    set last [expr {[llength [lindex $columns 1 3]] + 1}]
+    set left [expr {$x0 - $half - 0.64}]
+    set right [expr {$x0 + ([llength $columns] - 1) * $unit_pitch + $half + 0.64}]
+    set lines {}
+    set c 0
+    foreach column $columns {
+        lassign $column top exit nets units
+        set cx [expr {$x0 + $c * $unit_pitch}]
+        for {set r 0} {$r <= $last} {incr r} {
+            set cy [expr {$y0 + $r * $unit_pitch}]
+            set ux [grid [expr {$cx - $half}]]
+            set uy [grid [expr {$cy - $half}]]
+            set tab [expr {$uy + $synapse_unit + 0.24}]
+            if {$top eq "vss"} {
+                mim_unit $ux $uy $synapse_unit
+                short_unit $cx $uy $tab
+                tie_plate $cx $cy $tab
+            } elseif {$r == 0 || $r == $last} {
+                dummy_unit $ux $uy $cx $tab
+                tie_plate $cx $cy $tab
+            } else {
+                lassign [lindex $units [expr {$r - 1}]] line short
+                mim_unit $ux $uy $synapse_unit
+                if {$short} { short_unit $cx $uy $tab }
+                if {$line >= 0} {
+                    via via2 [expr {$ux + 0.05}] $tab
+                    hline metal2 $tab [expr {$ux - 0.14}] [expr {$cx + [lindex $line_offsets end] + 0.16}] 0.28
+                    via1_cross [expr {$cx + [lindex $line_offsets $line]}] $tab
+                }
+            }
+        }
+
+        # strip, through the dummy row at its exit only
+        set bottom_y [expr {$y0 + $half + $mim_tab}]
+        set top_y [expr {$y0 + $last * $unit_pitch - $half - 0.14}]
+        switch $exit {
+            up { set top_y [expr {$y0 + $last * $unit_pitch}] }
+            down { set bottom_y $y0 }
+            default { set bottom_y [expr {$y0 - $half}]; set top_y [expr {$y0 + $last * $unit_pitch + $half + $mim_tab}] }
+        }
+        vline metal4 $cx $bottom_y $top_y $unit_strip
+
+        foreach net $nets offset $line_offsets {
+            if {$net eq ""} continue
+            set x [expr {$cx + $offset}]
+            vline metal1 $x $y0 [expr {$y0 + $last * $unit_pitch - 0.5}] $line_width
+            lappend lines [list $net $x]
+        }
+        incr c
+    }
+
+    # grounded metal2 over every gap between rows, under the next row's plates
+    for {set r 0} {$r <= $last} {incr r} {
+        set cy [expr {$y0 + $r * $unit_pitch}]
+        paint_box metal2 $left [expr {$cy + $half + 0.57}] $right [expr {$cy + $unit_pitch - $half - 0.14 + 0.3}]
+    }
+    return $lines
+}
+
+# A dummy row's unit: its top plate is tied to its own bottom plate by a mimcc and
+# metal4 on the left only, so a strip can pass over the middle.
+proc dummy_unit {ux uy cx tab} {
+    global synapse_unit
+    mim_plate $ux $uy $synapse_unit
+    set y1 [expr {$uy + 0.08}]
+    set y2 [expr {$uy + $synapse_unit - 0.08}]
+    paint_box mimcapcontact [expr {$cx - 0.92}] $y1 [expr {$cx - 0.6}] $y2
+    paint_box metal4 [expr {$cx - 0.925}] [expr {$y1 - 0.005}] [expr {$cx - 0.595}] $tab
+    via via3 [expr {$cx - 0.76}] $tab
+}
+
+# a unit's bottom plate tied to its top plate, the via's metal4 filled down to the plate
+proc short_unit {cx uy tab} {
+    global synapse_unit
+    via via3 $cx $tab
+    paint_box metal4 [expr {$cx - 0.21}] [expr {$uy + $synapse_unit - 0.195}] [expr {$cx + 0.21}] $tab
+}
+
+# A dummy's bottom plate down to the grounded metal2 line above it
+proc tie_plate {cx cy tab} {
+    global synapse_unit
+    via via2 [expr {$cx + 0.76}] $tab
+    paint_box metal2 [expr {$cx + 0.57}] $tab [expr {$cx + 0.95}] [expr {$cy + $synapse_unit / 2.0 + 0.6}]
 }
 
 # a dummy column, every unit a shorted dummy on vss
@@ -401,13 +513,13 @@ set device_shape {}
 set origin_offset {}
 set cell_right {}
 set cells {
-    network integrator_network.spice network_strips network_spines
-    trim    trimdac.spice            trim_strips    trim_spines
-    synapse synapse.spice            synapse_strips synapse_spines
+    network integrator_network.spice network_strips network_spines network_tracks
+    trim    trimdac.spice            trim_strips    trim_spines    {}
+    synapse synapse.spice            synapse_strips synapse_spines {}
 }
-foreach {name file strips spines} $cells {
+foreach {name file strips spines tracks} $cells {
     dict set switch_cell $name [draw_switch_cell charge_core_$name [read_devices spice/$file] \
-        [set $strips] [set $spines]]
+        [set $strips] [set $spines] [expr {$tracks eq "" ? "" : [set $tracks]}]]
 }
 
 # Cell row, left to right. Each instance maps the cell's nets to the top cell's, and
@@ -489,16 +601,18 @@ foreach net $channel_nets {
 }
 set channel_top [expr {$channel_bottom + [llength $channel_nets] * $track_pitch + 0.5}]
 
-# s bus, then the arrays
+# s bus for Caz, x bus under the synapse and Cf array, then the arrays
 set s_y [expr {$channel_top + 1.5}]
-set array_y [expr {$s_y + 4.0}]
+set x_y [expr {$s_y + 2.8}]
+set array_y [expr {$s_y + 5.5}]
 
-# risers of the network: n and x between grounded lines, up past the arrays
+# Risers of the network, each between grounded lines: n up past the arrays to Caz's
+# bus, s to its bus on either side of the arrays, x only as far as its own bus.
 set riser_nets {}
 foreach item $spine_at {
     lassign $item net sx height owner
     if {$owner ne "network"} continue
-    if {$net in {n x} || ($net in {vss shield} && $sx < [spine_x x network] + 1.5)} { lappend riser_nets [list $net $sx $height] }
+    if {$net in {n s x} || ($net in {vss shield} && $sx < [spine_x x network] + 1.5)} { lappend riser_nets [list $net $sx $height] }
 }
 set riser_left [lindex [lindex $riser_nets 0] 1]
 set riser_right [lindex [lindex $riser_nets end] 1]
@@ -516,51 +630,46 @@ lappend columns [dummy_units $synapse_unit $caz_rows 1]
 set caz_lines [draw_array $caz_x0 $array_y $unit_pitch $synapse_unit $strip_width 1 $columns]
 set caz_top [expr {$array_y + ($caz_rows + 1) * $unit_pitch}]
 
-# synapse and Cf array right of the risers
+# synapse and Cf array right of the risers, a dummy column at each side
 set main_x0 [expr {$riser_right + 3.0 + 1.4 + $unit_pitch}]
-set row_lines {}
-foreach bit $synapse_rows { lappend row_lines [expr {$bit eq "-" ? -1 : 3 - $bit}] }
-set columns [list [dummy_units $synapse_unit [llength $synapse_rows] 4]]
+set units {}
+foreach bit $synapse_rows {
+    if {$bit eq "-"} { lappend units {-1 1} } else { lappend units [list [expr {3 - $bit}] 0] }
+}
+set columns [list [list vss none {} {}]]
 set synapse 0
 foreach kind $unit_columns {
-    if {$kind eq "D"} {
-        lappend columns [dummy_units $synapse_unit [llength $synapse_rows] 4]
-        continue
-    }
-    set units [list [list $synapse_unit -1 1]]
-    foreach line $row_lines {
-        if {$kind eq "S"} {
-            lappend units [list $synapse_unit $line [expr {$line < 0}]]
-        } else {
-            lappend units [list $synapse_unit [expr {$line < 0 ? 0 : $line}] 0]
-        }
-    }
-    lappend units [list $synapse_unit -1 1]
     if {$kind eq "S"} {
-        lappend columns [list x [lmap k {3 2 1 0} { set _ syn${synapse}_plate$k }] $units]
+        lappend columns [list x down [lmap k {3 2 1 0} { set _ syn${synapse}_plate$k }] $units]
         incr synapse
     } else {
-        lappend columns [list s {vmem vmem vmem vmem} $units]
+        lappend columns [list s up {vmem vmem vmem vmem} [lmap unit $units { list 0 0 }]]
     }
 }
-lappend columns [dummy_units $synapse_unit [llength $synapse_rows] 4]
-set main_lines [draw_array $main_x0 $array_y $unit_pitch $synapse_unit $strip_width 4 $columns]
+lappend columns [list vss none {} {}]
+set main_lines [draw_unit_array $main_x0 $array_y $columns]
 set main_top [expr {$array_y + ([llength $synapse_rows] + 1) * $unit_pitch}]
 set main_columns $columns
+set main_right [expr {$main_x0 + ([llength $columns] - 1) * $unit_pitch}]
 
-# Grounded metal4 between the columns keeps the strips of x and s apart. It is tied
-# below the array to a metal3 line from the risers' grounded neighbour.
-set ground_y [expr {$array_y - 2.6}]
-for {set c 1} {$c < [llength $main_columns]} {incr c} {
-    set gx [expr {$main_x0 + ($c - 0.5) * $unit_pitch}]
-    vline metal4 $gx [expr {$ground_y - 0.25}] [expr {$main_top + $synapse_unit / 2.0 + 0.45}] 0.5
-    via via3 $gx $ground_y
+# Below the array the lines pass under a grounded metal2 sheet, so the strips of x
+# on their way down and the x bus never see them. The sheet and the right dummy
+# column's strip are tied to a metal3 line from the risers' grounded neighbour, under
+# the x bus's own grounded line.
+set ground_y [expr {$x_y - 1.3}]
+paint_box metal2 [expr {$main_x0 - 1.64}] [expr {$ground_y - 0.5}] [expr {$main_right + 1.64}] \
+    [expr {$array_y - $synapse_unit / 2.0 - 0.14 + 0.3}]
+for {set c 0} {$c < [llength $columns] - 1} {incr c} {
+    via via2 [expr {$main_x0 + ($c + 0.5) * $unit_pitch}] $ground_y
 }
-hline metal3 $ground_y [expr {$riser_right - 0.15}] [expr {$gx + 0.3}] 0.4
+vline metal4 $main_right [expr {$ground_y - 0.25}] $array_y $unit_strip
+via via3 $main_right $ground_y
+hline metal3 $ground_y [expr {$riser_right - 0.15}] [expr {$main_right + 0.3}] 0.4
 
-# trim DAC array right of the main one
-set trim_x0 [expr {$main_x0 + ([llength $unit_columns] + 2) * $unit_pitch + 1.0}]
+# trim DAC array right of the main one, level with its top
+set trim_x0 [expr {$main_right + $unit_pitch + 1.0}]
 set trim_rows [string length [lindex $trim_columns 0]]
+set trim_y0 [expr {$main_top - ($trim_rows + 1) * $unit_pitch}]
 set largest [tcl::mathfunc::max $trim_unit {*}[dict values $trim_sizes]]
 set columns [list [dummy_units $trim_unit $trim_rows 5]]
 foreach text $trim_columns {
@@ -583,19 +692,19 @@ foreach text $trim_columns {
     lappend columns [list s $nets $units]
 }
 lappend columns [dummy_units $trim_unit $trim_rows 5]
-set trim_lines [draw_array $trim_x0 $array_y $unit_pitch $largest $strip_width 5 $columns]
+set trim_lines [draw_array $trim_x0 $trim_y0 $unit_pitch $largest $strip_width 5 $columns]
 set trim_columns_drawn $columns
 
-# column strips to their buses
-set x_y [expr {$main_top + $synapse_unit / 2.0 + 2.0}]
+# column strips to their buses: x down, s of Cf and the trim DAC up to a bus over the arrays
+set top_s_y [expr {$main_top + $synapse_unit / 2.0 + 2.0}]
 set n_y [expr {$caz_top + $synapse_unit / 2.0 + 2.0}]
-foreach {x0 columns} [list $main_x0 $main_columns $trim_x0 $trim_columns_drawn] {
+foreach {x0 columns width} [list $main_x0 $main_columns $unit_strip $trim_x0 $trim_columns_drawn $strip_width] {
     set c 0
     foreach column $columns {
         set cx [expr {$x0 + $c * $unit_pitch}]
         switch [lindex $column 0] {
-            x { vline metal4 $cx $main_top $x_y $strip_width; lappend x_points $cx }
-            s { vline metal4 $cx $s_y $array_y $strip_width; lappend s_points $cx }
+            x { vline metal4 $cx $x_y $array_y $width; lappend x_points $cx }
+            s { vline metal4 $cx $main_top $top_s_y $width; lappend top_s_points $cx }
         }
         incr c
     }
@@ -623,12 +732,14 @@ foreach item $caz_lines {
         dict lappend track_points $net $lx
     }
 }
-foreach item [concat $main_lines $trim_lines] {
-    lassign $item net lx
-    set ty [dict get $track_y $net]
-    vline metal1 $lx [expr {$ty - 0.2}] $array_y $line_width
-    via1_cross $lx $ty
-    dict lappend track_points $net $lx
+foreach lines [list $main_lines $trim_lines] y0 [list $array_y $trim_y0] {
+    foreach item $lines {
+        lassign $item net lx
+        set ty [dict get $track_y $net]
+        vline metal1 $lx [expr {$ty - 0.2}] $y0 $line_width
+        via1_cross $lx $ty
+        dict lappend track_points $net $lx
+    }
 }
 
 # cell spines up to their tracks
@@ -652,30 +763,33 @@ foreach item $riser_nets {
     switch $net {
         n { vline metal3 $sx $height [expr {$n_y + 0.3}] $spine_width; via via3 $sx $n_y; lappend n_points $sx }
         x { vline metal3 $sx $height [expr {$x_y + 0.3}] $spine_width; via via3 $sx $x_y; lappend x_points $sx }
+        s {
+            vline metal3 $sx $height [expr {$top_s_y + 0.3}] $spine_width
+            via via3 $sx $s_y
+            via via3 $sx $top_s_y
+            lappend s_points $sx
+            lappend top_s_points $sx
+        }
         default {
             vline metal3 $sx $height $riser_top $spine_width
             via via2 $sx [dict get $track_y vss]
         }
     }
 }
-set s_riser [spine_x s network]
-vline metal3 $s_riser [lindex [lsearch -inline -index 0 $spine_at s] 2] [expr {$s_y + 0.3}] $spine_width
-via via3 $s_riser $s_y
-lappend s_points $s_riser
 
-# x, n and s buses on metal4, each with a grounded line on its far side from the arrays
-foreach net {x n s} y [list $x_y $n_y $s_y] side {1 1 -1} {
+# x, n and both s buses on metal4, each with a grounded line on its far side from the
+# arrays, tied to the nearest grounded riser beside it
+foreach net {x n s top_s} y [list $x_y $n_y $s_y $top_s_y] side {-1 1 -1 1} {
     set points [lsort -real [set ${net}_points]]
     set left [expr {[lindex $points 0] - 0.8}]
     set right [expr {[lindex $points end] + 0.8}]
     hline metal4 $y $left $right 1.0
     dict set bus_span $net [list $left $right $y]
     hline metal4 [expr {$y + $side * 1.3}] $left $right 0.6
-}
-foreach net {x n} {
-    lassign [dict get $bus_span $net] left right y
-    set shield [expr {$net eq "n" ? $riser_left : $riser_right}]
-    via via3 $shield [expr {$y + 1.3}]
+    foreach item $riser_nets {
+        lassign $item riser sx
+        if {$riser in {vss shield} && $sx > $left && $sx < $right} { via via3 $sx [expr {$y + $side * 1.3}] }
+    }
 }
 lassign [dict get $bus_span s] left right y
 set tie [expr {$left - 1.0}]
@@ -686,10 +800,6 @@ via via2 $tie [dict get $track_y vss]
 set points [lsort -real [dict get $track_points vss]]
 hline metal2 [dict get $track_y vss] [expr {$tie - 0.2}] [lindex $points 0] $track_width
 
-# grounded metal3 under the s bus where the array lines cross it
-hline metal3 $s_y [expr {$s_riser + 0.65}] [lindex [dict get $bus_span s] 1] 1.0
-set tie [expr {$main_x0 + 0.5 * $unit_pitch}]
-vline metal3 $tie $s_y $ground_y 0.4
 
 # port labels, numbered in the schematic's order
 set ports {vdd vss vreset spike7 spike6 spike5 spike4 spike3 spike2 spike1 spike0}
