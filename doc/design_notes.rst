@@ -419,26 +419,56 @@ The figures here come from the extracted layout of charge_core, through the
 parasitics bench (``signoff sim signoff/charge_core.toml parasitics --corner
 C`` and ``make parasitics``, tabled in doc/parasitics.rst) unless a note says
 a scratch extraction. A scratch extraction ran ``make layout`` and ``signoff
-extract signoff/charge_core.toml charge_core`` on a copy of the project with
-the change named, and the bench's figure code at tt. Where the change leaves
-plates unconnected, so that the layout no longer matches the schematic, Magic
-extracted the copy's GDS directly with signoff's settings (no resistance, no
-threshold).
+extract signoff/charge_core.toml charge_core`` with the change named, and the
+bench's figure code on that netlist with the bench's lone-unit and model
+values. Where the change leaves plates unconnected, so that the layout no
+longer matches the schematic, Magic extracted the GDS directly with
+signoff's settings (no resistance, no threshold). Drift figures come from the
+neuron's accumulate bench (``signoff sim signoff/rioneuron.toml accumulate
+--corner C``). A scratch configuration is a copy of the neuron's
+configuration under /tmp whose ``extracted =`` key points at an edited copy of
+the extracted charge core.
+
+.. figure:: charge_core_layout.png
+   :width: 100%
+
+   charge_core as drawn (626.7 x 159.8 um), rendered by ``make layout-png``.
+   The cell row runs along the bottom (the integrator network on the left,
+   then the trim DAC and the eight synapses) under the channel tracks. Above
+   them, left to right: Caz, the risers of N, S and X, the synapse and Cf
+   array with the X bus under it, and the trim DAC.
+
+The synapse and Cf array has 20 columns of 17 units at a 4 um pitch. The
+eight synapse columns sit together in the middle with five Cf columns on
+each side, and a column of dummies closes each side. The first and last row
+of every column are dummies too. Every dummy is shorted on vss, and a dummy
+in the first or last row ties its top plate down with a mimcc on its left
+only, so that a column's strip can pass over it. A column's four lines run in
+metal1 under its own bottom plates, and a unit's via2 and a metal2 jog across
+all four lines sit under the plate's top tab (0.65 um past the MIM). A
+grounded metal2 line fills each gap between rows, from just inside the tab's
+edge to under the next plate, and a grounded metal2 sheet covers the lines
+from the array down past the X bus. The lines are then covered everywhere by
+metal3 or grounded metal2, and no top plate sees them. X leaves the synapse
+columns downwards to its bus under the array, and S leaves the Cf columns and
+the trim DAC upwards to a bus over the arrays.
 
 Plate-to-plate capacitance of the MIM units
    Magic's extraction puts a capacitor between the two plates of every MIM
-   unit, on top of the unit itself: 0.389 fF for a lone 2 um unit as our
-   arrays draw it (layout/mim_unit.tcl), 0.185, 0.200 and 0.096 fF for the
+   unit, on top of the unit itself: 0.398 fF for a lone 2 um unit as our
+   arrays draw it (layout/mim_unit.tcl), 0.191, 0.206 and 0.100 fF for the
    trim DAC's 1.37, 1.425 and 1 um squares, and 141.6 fF beside Cc's
    3.224 pF in ota_core (``signoff extract signoff/ota_core.toml ota_core``).
-   The kit's Magic technology file (sky130A, extract section) lists the cap1
-   plane, which holds the MIM layer, after every metal in its planeorder,
-   with a comment that the MIM layers were put out of order on purpose. The
-   default capacitance rules take the shielding planes from that order, so
-   nothing lies between metal3 and metal4, and metal4 over metal3 counts its
-   overlap rule of 84.03 aF/um2 and its edge rules of 70.52 and 42.64 aF/um
-   even where the MIM's top plate lies between them. Cc shows it plainly:
-   the area rule over its 1600 um2 alone gives 134 fF of the 141.6 fF.
+   The 2 um figure was 0.389 fF before the unit's top tab grew from 0.45 to
+   0.65 um. The kit's Magic technology file (sky130A, extract section) lists
+   the cap1 plane, which holds the MIM layer, after every metal in its
+   planeorder, with a comment that the MIM layers were put out of order on
+   purpose. The default capacitance rules take the shielding planes from that
+   order, so nothing lies between metal3 and metal4, and metal4 over metal3
+   counts its overlap rule of 84.03 aF/um2 and its edge rules of 70.52 and
+   42.64 aF/um even where the MIM's top plate lies between them. Cc shows it
+   plainly: the area rule over its 1600 um2 alone gives 134 fF of the
+   141.6 fF.
 
    That capacitance is not there. The SkyWater PDK documentation (Device
    Details, MiM capacitors) describes the device as a thin dielectric over
@@ -452,14 +482,14 @@ Plate-to-plate capacitance of the MIM units
    dw carries the fringe at the edges (9.245 fF for a 2 um unit, of which
    1.245 fF is fringe). The other form of the kit's model, with camimc
    2.0 fF/um2 and cpmimc 0.19 fF/um, does the same with a perimeter term.
-   The extracted plate-to-plate figure is therefore counted twice, by 4.2%
-   on a 2 um unit at tt, 4.0% on the trim squares of 1.37 and 1.425 um,
-   3.6% on the 1 um square and 4.4% on Cc. The row mim_plate_to_plate in
+   The extracted plate-to-plate figure is therefore counted twice, by 4.3%
+   on a 2 um unit at tt, 4.1% on the trim squares of 1.37 and 1.425 um,
+   3.8% on the 1 um square and 4.4% on Cc. The row mim_plate_to_plate in
    signoff/pending records it as a limitation of the tool.
 
    Every extracted simulation carries these extra plates, and the
    consequence is small. Each 2 um unit is drawn by the same procedure, so
-   each carries the same 0.389 fF and the ratios between synapse units and
+   each carries the same 0.398 fF and the ratios between synapse units and
    Cf are untouched by it. The trim steps read 0.2 to 0.6% small against
    Cf, which the start-up search takes out. Cc 4.4% high makes the extracted
    loop slightly slower than the real one. The parasitics bench takes the
@@ -470,57 +500,130 @@ Units at the ends of a column
    To see whether every ratioed unit has the same surroundings, a scratch
    extraction left the bottom plate of every synapse and Cf unit
    unconnected, so each unit's plate-to-plate figure stood on its own net.
-   The 234 units inside the columns all gave 0.529 fF, equal to three
-   digits across the 18 columns, and the 36 units in the first and last
-   rows gave 0.634 fF. The dummy row beyond them has its bottom plate on the
-   column's top-plate net (a shorted dummy), so an end unit's bottom plate
-   sees 0.105 fF more of its own top-plate net beside it. Rows 0 and 14 are
-   bit 3 in a synapse column and Cf in a Cf column, so bit 3 gets 0.026 fF
-   more a unit from it and Cf 0.014 fF. The eight synapses agree with each
-   other: no bit spreads by more than 0.003 fF a unit over them.
+   In the first drawing the 234 units inside the columns all gave 0.529 fF
+   and the 36 units in the first and last rows gave 0.634 fF. The dummy row
+   beyond them had its bottom plate on the column's top-plate net (a shorted
+   dummy), so an end unit's bottom plate saw 0.105 fF more of its own
+   top-plate net beside it, through the metal3 sidewall across the gap
+   between rows. Rows 0 and 14 are bit 3 in a synapse column and Cf in a Cf
+   column, so bit 3 got 0.026 fF more a unit from it and Cf 0.014 fF.
+
+   The dummy rows are now shorted on vss, so the plate beside an end unit
+   is quiet, as the plate of the next unit is for an inner one. In the same
+   scratch extraction of the array as drawn now, an inner unit carries
+   0.158 fF to X and S beyond the lone unit, a unit in the first row 0.001 fF
+   less and one in the last row 0.005 fF less, because the dummy above it
+   has no live top plate to fringe onto its tab. A unit beside a dummy column
+   carries 0.006 fF less for the same reason. Synapse columns and Cf columns
+   have the same ends, so bit 3 and Cf lose the same share to them.
 
 Cf 0.4% above 150 units
-   The cf_units row reads 150.60 at tt, 150.50 at ss_cold and 150.74 at
-   ff_hot against 150 within 0.1%. Each Cf unit carries 0.192 fF beyond the
-   lone unit, and X's 3.72 fF to vmem adds 0.025 fF a Cf unit, because X
-   sits on S while a packet moves. The synapse units carry 0.179 fF on
-   average: 0.202 fF for bit 3 and 0.149 to 0.155 fF for the others. Three
-   things make the difference. X couples to vmem through the metal1 lines
-   of each Cf column, whose last line runs beside the bottom plates of the
-   synapse column on its left. The lines and jogs of a column couple to that
-   column's own top plates (against the scratch extraction above) by
-   0.036 fF for every bit 3 unit, whose line is the nearest, 0.009 to
-   0.015 fF for the other bits and 0.037 fF for every Cf unit, whose four
-   lines are all vmem. And the end units above give bit 3 and Cf more than
-   the others. The worst bit is bit 2 of every synapse, 0.72% light against
-   Cf/150 at tt (0.03 LSB at weight 4). Two layout changes were tried by
-   scratch extraction:
+   The cf_units row read 150.60 at tt, 150.50 at ss_cold and 150.74 at
+   ff_hot against 150 within 0.1%, with a worst bit gain error of 0.72%
+   (bit 2 at tt). Each Cf unit carried 0.192 fF beyond the lone unit and
+   X's 3.72 fF to vmem added 0.025 fF a Cf unit, because X sits on S while a
+   packet moves. The synapse units carried 0.149 to 0.155 fF, and bit 3
+   0.202 fF. The causes were the metal1 lines in the channels between
+   columns, which coupled to the top plates beside them (bit 3's and Cf's
+   lines nearest) and took X to vmem through the Cf columns' lines, and the
+   end units above.
 
-   - grounded metal4 between the columns 0.3 um wide instead of 0.5 um:
-     150.62 units, bit gain error 0.68%;
-   - a grounded metal1 line in the place nearest each column, the plate and
+   - Grounded metal4 between the columns 0.3 um wide instead of 0.5 um:
+     150.62 units, bit gain error 0.68% (scratch extraction, tt).
+   - A grounded metal1 line in the place nearest each column, the plate and
      vmem lines one place further out: 150.74 units, bit gain error 0.68%,
-     because X to vmem grew to 5.0 fF.
+     because X to vmem grew to 5.0 fF (scratch extraction, tt).
+   - The array redrawn as described above, with the lines under the plates,
+     the grounded metal2 over the gaps and the dummy rows on vss: 150.20,
+     150.17 and 150.25 units at tt, ss_cold and ff_hot, bit gain error 0.19%
+     at tt (scratch extraction). Every bit now carries 0.163 fF a unit, and
+     X to vmem is 0.26 fF. What was left was 1.84 fF between S and vmem
+     outside the array, where the network cell's tracks for s and vmem ran
+     side by side under its switch strip.
+   - The network cell's tracks in the order n, s, vreset, vmem, vss, x, so
+     that a quiet track lies between s and vmem and beside x: 150.03, 150.02
+     and 150.03 units with a worst bit gain error of 0.07% at tt, 0.06% at
+     ss_cold and 0.09% at ff_hot (parasitics bench). The row is met.
 
-   A fix has to keep every metal1 line out of reach of the top plates and
-   give the end units the same neighbours as the others. That is a redraw
-   of the array's channels and dummy rows, not made yet, and the row stands
-   in signoff/pending with its best figure.
+   The charge core's packets bench gives a worst bit error of 0.0075,
+   0.0070 and 0.0082 LSB at tt, ss_cold and ff_hot (``signoff sim
+   signoff/charge_core.toml charge_packets --corner C``) against 0.05 LSB.
 
 Wiring on X of 131 fF
-   The x_wiring row reads 11.8% at tt, 9.7% at ss_cold and 14.5% at ff_hot
+   The x_wiring row read 11.8% at tt, 9.7% at ss_cold and 14.5% at ff_hot
    against 10%: 131 fF beside 120 units of 9.245, 11.24 and 7.517 fF. X to
-   vss is 98 fF of it. A scratch extraction without the grounded metal4
-   between the columns took X to vss down by 57 fF, so those lines are
-   the largest part. A lone unit's top plate has 0.226 fF to the substrate
-   in Magic's extraction, through its own bottom plate, which would be
-   27 fF over 120 units. The remaining terms are 21 fF to the plates beyond
-   the lone figure, 5.7 fF to S and 3.7 fF to vmem. Without the grounded
-   lines X to S and X to vmem grow, and the row still reads 9.8% at tt and
-   would read about 12% at ff_hot, so the lines cannot simply go. Narrower
-   lines (0.3 um) give 11.5% at tt. The noise bench simulates the extracted
-   X, so the 16-cycle noise row sees the real carry. The row stands in
-   signoff/pending.
+   vss was 98 fF of it, of which 57 fF was the grounded metal4 between the
+   columns. A scratch extraction with X's riser cut from its bus showed
+   24 fF more in the riser alone: it ran 141 um from the bottom of the
+   network cell to the X bus over the array, between grounded neighbours.
+
+   - Grounded metal4 between the columns 0.3 um wide: 11.5% at tt (scratch
+     extraction).
+   - No grounded metal4 between the columns: 109 fF, 9.8% at tt, 12.1% at
+     ff_hot (scratch extraction), because X to S grew from 5.7 to 35 fF and
+     X to vmem from 3.7 to 7.2 fF.
+   - The array redrawn with the synapse columns together, so that X faces S
+     on two sides of its block instead of sixteen, the lines under the
+     plates and no metal4 between the columns: 82.7 fF, 7.5% at tt and 9.2%
+     at ff_hot (scratch extraction).
+   - The X bus under the array and S over it, with x as the network's last
+     riser right of s, so neither bus crosses the other's riser: X's riser
+     ends 65 um lower, 75.4 fF and 8.4% at ff_hot (scratch extraction).
+   - The strips 0.3 um wide instead of 0.4 um: 74.4 fF, which is 6.70%,
+     5.51% and 8.24% at tt, ss_cold and ff_hot (parasitics bench). The row
+     is met.
+
+   Of the 74.4 fF, 27 fF is the top plates' fringe to the substrate that a
+   lone unit has as well, 19 fF is the plates' own surroundings beyond the
+   lone figure, 4.4 fF is X to S, and 22 fF is X to vss along the riser,
+   X's tracks in the network cell, the bus and the strips.
+
+Idle drift on the extracted core
+   With the array redrawn and XMx1 at 4 um, the idle drift on the extracted
+   core was -0.0164, -0.0060 and -0.0228 LSB a cycle at tt, ss_cold and
+   ff_hot against 0.015 (accumulate bench), and +0.0036 at tt on the
+   schematic (``--schematic``). The first drawing had given -0.0150, -0.0054
+   and -0.0199. The membrane fell by the same step in every idle cycle
+   (-66 uV at tt, -86 to -100 uV at ff_hot), so the cause had to be a charge
+   left on S every cycle. A scratch configuration at tt took a chosen group
+   of capacitors out of the extracted netlist at a time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted charge core at tt
+        - Drift (LSB a cycle)
+      * - as drawn
+        - -0.0164
+      * - ota_core from its schematic
+        - -0.0168
+      * - every capacitor on X but the synapse plates (55.6 fF)
+        - -0.0159
+      * - every capacitor on the network cell's own nets (116 fF)
+        - -0.0017
+      * - of those, only the ones onto x, s, n, vmem and vreset (2.0 fF)
+        - -0.0132
+      * - of those, only the rest: loads and crosstalk of the gate lines
+          (114 fF)
+        - -0.0060
+      * - only the gate lines onto N (0.57 fF)
+        - -0.0115
+
+   The wiring on X plays no part. The drift comes from the network cell's
+   gate lines (gx1, gx2, gn, gd, gs and the phase buffers' outputs), whose
+   spines run side by side over the cell's full height: their loads and
+   their couplings to each other (6.5 fF from gx1 to gx2) slow the X
+   switches' edges, which moves the share of each switch's channel charge
+   that stays on X, and their couplings onto N move what Caz stores at a
+   reset. The schematic balance of XMx1 against XMx2 no longer held. XMx1 was
+   made 4.15 um in a scratch copy of the schematic and the extracted netlist
+   (+0.0016 at tt), and then 4.12 um in the schematic and the layout alike:
+   -0.0015, +0.0049 and -0.0027 LSB a cycle at tt, ss_cold and ff_hot
+   (accumulate bench), with accumulate16 at -0.74, -0.58 and -0.98 LSB. A
+   0.12 um step of XMx1 moves the drift by about 0.014 LSB a cycle at tt, so
+   the balance still rests on the switches' matching, as it did on the
+   schematic. The neuron's packets bench gives a worst bit error of 0.038 LSB
+   at tt (``signoff sim signoff/rioneuron.toml packets --corner tt``).
 
 Figures not met yet
 -------------------

@@ -410,9 +410,9 @@ proc draw_array {x0 y0 pitch largest strip_width line_count columns} {
 # quiet plate beside it as the inner ones do. A column's metal4 strip leaves through
 # the dummy row at one end; that dummy's top plate is tied down beside the strip.
 #
-# columns: list of {top exit lines units}, top x, s or vss, exit up or down, units
-# bottom up as {line short} for the rows between the dummies. Returns the lines as
-# {net x}.
+# columns: list of {top exit lines units}, top x, s or vss, exit up, down or none,
+# units bottom up as {line short} for the rows between the dummies. Returns the lines
+# as {net x}.
 set line_offsets {-0.63 -0.21 0.21 0.63}
 
 proc draw_unit_array {x0 y0 columns} {
@@ -469,7 +469,7 @@ proc draw_unit_array {x0 y0 columns} {
         incr c
     }
 
-    # grounded metal2 over every gap between rows, under the next row's plates
+    # grounded metal2 over every gap between rows, 0.14 um clear of the jogs' via metal
     for {set r 0} {$r <= $last} {incr r} {
         set cy [expr {$y0 + $r * $unit_pitch}]
         paint_box metal2 $left [expr {$cy + $half + 0.57}] $right [expr {$cy + $unit_pitch - $half - 0.14 + 0.3}]
@@ -478,7 +478,9 @@ proc draw_unit_array {x0 y0 columns} {
 }
 
 # A dummy row's unit: its top plate is tied to its own bottom plate by a mimcc and
-# metal4 on the left only, so a strip can pass over the middle.
+# metal4 on the left only, so a strip can pass over the middle. The mimcc is the
+# narrowest allowed (0.32 um) and 0.08 um inside the MIM, which keeps its metal4 the
+# 0.3 um metal4 spacing from the strip.
 proc dummy_unit {ux uy cx tab} {
     global synapse_unit
     mim_plate $ux $uy $synapse_unit
@@ -778,7 +780,7 @@ foreach item $riser_nets {
 }
 
 # x, n and both s buses on metal4, each with a grounded line on its far side from the
-# arrays, tied to the nearest grounded riser beside it
+# arrays, tied to the grounded risers it crosses
 foreach net {x n s top_s} y [list $x_y $n_y $s_y $top_s_y] side {-1 1 -1 1} {
     set points [lsort -real [set ${net}_points]]
     set left [expr {[lindex $points 0] - 0.8}]

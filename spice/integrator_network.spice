@@ -72,7 +72,9 @@ Xcaz31 n s integrator_ten_units
 * X switches
 * The two charges that the X switches leave on X and S in a cycle cancel only when their
 * sizes are balanced, and 0.5 um of XMx1 moves the membrane by about 0.25 mV a cycle.
-XMx1 x gx1 vreset vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced against XMx2 with Caz at 320 units
+* The balance is set on the extracted core, where the gate lines' wiring slows both
+* switches and the schematic alone would drift the other way.
+XMx1 x gx1 vreset vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.15 ad=1.1948 as=1.1948 pd=8.82 ps=8.82 $ balanced against XMx2 on the extracted core
 XMx2 x gx2 s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.1 pF of synapses through 0.4 kohm
 
 * reset switches and the dummy on N
