@@ -35,7 +35,7 @@ Features
 - Two-stage integrator amplifier with Ahuja's cascode compensation, drawn in
   Magic with a common-centroid input pair (125.2 x 270.3 um).
 - Charge core (the eight synapses, the integrator's capacitors and switches
-  and the trim DAC) drawn in Magic as one cell of 621.7 x 154.9 um, with every
+  and the trim DAC) drawn in Magic as one cell of 626.7 x 159.8 um, with every
   ratioed capacitor unit in one MIM array.
 - Supply 1.71 to 1.89 V, 0 to 85 C, one 10 uA bias current.
 - A real-number SystemVerilog model of the analog part for long spike trains.
@@ -961,10 +961,9 @@ project's pending list:
 
 The drawn charge core has parasitic rows of its own on its extracted layout
 (signoff/charge_core.toml, tabled in doc/parasitics.rst by ``make
-parasitics``). The phase and data couplings meet them, and two are missed and
-pending: wiring on X is 11.8% of the synapse capacitance at tt and 14.5% at
-ff_hot against 10%, and Cf is 150.50 to 150.74 synapse units against 150
-within 0.1%.
+parasitics``), and each of its bounded rows is met: wiring on X is 6.7% of
+the synapse capacitance at tt and 8.2% at ff_hot against 10%, and Cf is
+150.02 to 150.03 synapse units against 150 within 0.1%.
 
 The fire-free run of the 100-cycle pattern is longer than the run whose
 3-sigma noise fits the pattern's margin (section Membrane noise and the

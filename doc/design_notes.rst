@@ -449,9 +449,12 @@ all four lines sit under the plate's top tab (0.65 um past the MIM). A
 grounded metal2 line fills each gap between rows, from just inside the tab's
 edge to under the next plate, and a grounded metal2 sheet covers the lines
 from the array down past the X bus. The lines are then covered everywhere by
-metal3 or grounded metal2, and no top plate sees them. X leaves the synapse
-columns downwards to its bus under the array, and S leaves the Cf columns and
-the trim DAC upwards to a bus over the arrays.
+metal3 or grounded metal2, and no top plate sees them. The tab has to reach
+past the edge of that metal2, and the kit keeps any other metal3 1.34 um from
+a MIM (capm.11), so the 0.65 um tab sets the 4 um pitch, which Caz and the
+trim DAC share (3.8 um in the first drawing). X leaves the synapse columns
+downwards to its bus under the array, and S leaves the Cf columns and the
+trim DAC upwards to a bus over the arrays.
 
 Plate-to-plate capacitance of the MIM units
    Magic's extraction puts a capacitor between the two plates of every MIM
@@ -584,7 +587,7 @@ Idle drift on the extracted core
    ff_hot against 0.015 (accumulate bench), and +0.0036 at tt on the
    schematic (``--schematic``). The first drawing had given -0.0150, -0.0054
    and -0.0199. The membrane fell by the same step in every idle cycle
-   (-66 uV at tt, -86 to -100 uV at ff_hot), so the cause had to be a charge
+   (-66 uV at tt, -85 to -100 uV at ff_hot), so the cause had to be a charge
    left on S every cycle. A scratch configuration at tt took a chosen group
    of capacitors out of the extracted netlist at a time:
 
@@ -597,7 +600,7 @@ Idle drift on the extracted core
         - -0.0164
       * - ota_core from its schematic
         - -0.0168
-      * - every capacitor on X but the synapse plates (55.6 fF)
+      * - every capacitor from X to a net other than a synapse plate (55.6 fF)
         - -0.0159
       * - every capacitor on the network cell's own nets (116 fF)
         - -0.0017
@@ -619,11 +622,18 @@ Idle drift on the extracted core
    made 4.15 um in a scratch copy of the schematic and the extracted netlist
    (+0.0016 at tt), and then 4.12 um in the schematic and the layout alike:
    -0.0015, +0.0049 and -0.0027 LSB a cycle at tt, ss_cold and ff_hot
-   (accumulate bench), with accumulate16 at -0.74, -0.58 and -0.98 LSB. A
+   (accumulate bench), with accumulate16 at -0.74, -0.58 and -0.98 LSB
+   against -1.14, -0.90 and -1.49 in the first drawing. A
    0.12 um step of XMx1 moves the drift by about 0.014 LSB a cycle at tt, so
    the balance still rests on the switches' matching, as it did on the
    schematic. The neuron's packets bench gives a worst bit error of 0.038 LSB
    at tt (``signoff sim signoff/rioneuron.toml packets --corner tt``).
+
+   The schematic has none of the gate wiring, so on the schematic alone
+   (``--schematic``) the same XMx1 drifts +0.0188 and +0.0201 LSB a cycle at
+   tt and ss_cold, outside the row. Every sign-off bench simulates the
+   extracted core. Shorter gate spines in the network cell would bring the
+   two closer together, and that has not been tried.
 
 Figures not met yet
 -------------------

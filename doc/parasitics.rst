@@ -58,32 +58,32 @@ Results
 
 Extracted layout of charge_core, from ``make parasitics`` (``signoff sim
 signoff/charge_core.toml parasitics`` at tt, ss_cold and ff_hot) on commit
-197e9bf. Rerun the target rather than editing this part. The largest data
+e4de2f5. Rerun the target rather than editing this part. The largest data
 lines are reset onto X, reset onto S and reset onto N.
 
-=========================================== ======= ======= ======= ===== ===============
-Figure                                      tt      ss_cold ff_hot  Unit  Budget
-=========================================== ======= ======= ======= ===== ===============
-Net coupling of phi2 less phi1 onto X       0       0       0       fF    at most 0.02
-Largest data line onto X                    0.03655 0.03655 0.03655 fF    at most 0.1
-Largest data line onto S                    0.02759 0.02759 0.02759 fF    at most 0.1
-Largest data line onto N                    0.03972 0.03972 0.03972 fF    at most 0.1
-Wiring on X against the synapse units       11.81   9.715   14.53   %     at most 10
-Cf against the mean synapse unit            150.60  150.50  150.74  units 150 within 0.1%
-Worst bit gain against Cf                   0.7168  0.592   0.877   %
-Bit 3 unit beyond the lone unit (mean)      0.2024  0.2024  0.2024  fF
-Bit 2 unit beyond the lone unit (mean)      0.1487  0.1487  0.1487  fF
-Bit 1 unit beyond the lone unit (mean)      0.1553  0.1553  0.1553  fF
-Bit 0 unit beyond the lone unit (mean)      0.1552  0.1552  0.1552  fF
-Largest spread of a bit over the synapses   0.0028  0.0028  0.0028  fF
-Cf unit beyond the lone unit (mean)         0.1917  0.1917  0.1917  fF
-X to vmem, part of Cf in integrate          3.723   3.723   3.723   fF
-Largest synapse plate onto S                0.3179  0.3179  0.3179  fF
-S to vss, vdd and vreset                    307.27  307.27  307.27  fF
-Caz bottom plates to substrate (lone units) 151.13  151.13  151.13  fF
-Unit from the kit's model                   9.245   11.24   7.517   fF
-Lone unit plate to plate, taken off         0.3887  0.3887  0.3887  fF
-=========================================== ======= ======= ======= ===== ===============
+=========================================== ======== ======== ======== ===== ===============
+Figure                                      tt       ss_cold  ff_hot   Unit  Budget
+=========================================== ======== ======== ======== ===== ===============
+Net coupling of phi2 less phi1 onto X       0        0        0        fF    at most 0.02
+Largest data line onto X                    0.03662  0.03662  0.03662  fF    at most 0.1
+Largest data line onto S                    0.0274   0.0274   0.0274   fF    at most 0.1
+Largest data line onto N                    0.03972  0.03972  0.03972  fF    at most 0.1
+Wiring on X against the synapse units       6.704    5.514    8.245    %     at most 10
+Cf against the mean synapse unit            150.03   150.02   150.03   units 150 within 0.1%
+Worst bit gain against Cf                   0.0696   0.05742  0.08527  %
+Bit 3 unit beyond the lone unit (mean)      0.1557   0.1557   0.1557   fF
+Bit 2 unit beyond the lone unit (mean)      0.1568   0.1568   0.1568   fF
+Bit 1 unit beyond the lone unit (mean)      0.1568   0.1568   0.1568   fF
+Bit 0 unit beyond the lone unit (mean)      0.1567   0.1567   0.1567   fF
+Largest spread of a bit over the synapses   0.005816 0.005816 0.005816 fF
+Cf unit beyond the lone unit (mean)         0.1561   0.1561   0.1561   fF
+X to vmem, part of Cf in integrate          0.264    0.264    0.264    fF
+Largest synapse plate onto S                0.04788  0.04788  0.04788  fF
+S to vss, vdd and vreset                    270.85   270.85   270.85   fF
+Caz bottom plates to substrate (lone units) 158.19   158.19   158.19   fF
+Unit from the kit's model                   9.245    11.24    7.517    fF
+Lone unit plate to plate, taken off         0.3982   0.3982   0.3982   fF
+=========================================== ======== ======== ======== ===== ===============
 
 .. generated parasitics table: end
 
@@ -94,8 +94,11 @@ data lines and are left out of those rows, but they are the largest lines
 onto each node: gd (the dummy on N) with 0.126 fF onto N, gx1 with 0.103 fF
 onto X and gs with 0.094 fF onto S.
 
-Two rows are missed and stand in signoff/pending. Wiring on X is 131 fF, which
-is 11.8% of the synapse units at tt and 14.5% at ff_hot, where the MIM is
-smallest. Cf comes out 0.3 to 0.5% above 150 units. Their causes and the
-layout changes tried are in the design notes under "Parasitics of the drawn
-charge core".
+Every row is met. Wiring on X is 74.4 fF, which is 6.7% of the synapse units
+at tt and 8.2% at ff_hot, where the MIM is smallest. Cf is within 0.03 units
+of 150 at every corner. The spread of a bit over the synapses (0.006 fF) comes
+from synapses 0 and 7, which have a Cf column on one side. The fringe from its
+top plates reaches their bottom plates as S instead of X, which carries the
+same charge while a packet moves but is not counted in these figures. How
+the array was drawn to these figures, and what the first drawing gave, is in
+the design notes under "Parasitics of the drawn charge core".

@@ -196,9 +196,10 @@ each to its own log in build/test/, which is printed when all end. This is what 
 Icarus and prints their figures (logs in build/logic/).
 
 `make layout` draws ota_core and charge_core into build/layout/ with Magic,
-and `make layout-png` renders doc/ota_core_layout.png. `make parasitics` runs
-the charge core's parasitics bench at the three corners and writes the table
-in doc/parasitics.rst. `make crossings` runs each
+and `make layout-png` renders doc/ota_core_layout.png and
+doc/charge_core_layout.png. `make parasitics` runs the charge core's
+parasitics bench at the three corners and writes the table in
+doc/parasitics.rst. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
 CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 
