@@ -200,9 +200,8 @@ writes ota_core's extraction with its parallel fingers merged into
 build/merged/, which the neuron's benches simulate (doc/design_notes.rst,
 section Benches, gives its agreement with Magic's flat netlist). `make
 layout-png` renders doc/ota_core_layout.png and doc/charge_core_layout.png.
-`make parasitics` runs
-the charge core's parasitics bench at the three corners and writes the table
-in doc/parasitics.rst. `make crossings` runs each
+`make parasitics` runs the charge core's parasitics bench at the three corners
+and writes the table in doc/parasitics.rst. `make crossings` runs each
 block's shortest bench at the crossings of the specification's ranges, outside
 CI, and writes the table in doc/crossings.rst (about 18 minutes on two cores).
 
