@@ -13,9 +13,9 @@ PYDEPS := $(BUILD)/requirements.stamp
 CROSSINGS := crossings/crossings.toml
 SIGNOFF_RUN ?= $(BUILD)/signoff/rioneuron
 
-.PHONY: all cosim layout layout-png flow pattern logic crossings headroom parasitics datasheet spiketrains test clean
+.PHONY: all cosim layout merged layout-png flow pattern logic crossings headroom parasitics datasheet spiketrains test clean
 
-all: cosim layout
+all: cosim layout merged
 
 # Python requirements, installed once per build tree. No pip cache, so an
 # empty or missing HOME is fine.
@@ -33,9 +33,8 @@ $(COSIM)/neuron_ctrl_cosim.so: rtl/neuron_ctrl.sv rtl/neuron_ctrl_cosim.sv
 	cd $(COSIM) && ngspice vlnggen neuron_ctrl_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -s $@
 
-# ota_core and charge_core drawn by Magic from the kit's device generators, and
-# ota_core's extraction with its fingers merged for the neuron's benches
-layout: $(LAYOUT)/ota_core.gds $(LAYOUT)/charge_core.gds $(BUILD)/merged/ota_core.spice
+# ota_core and charge_core drawn by Magic from the kit's device generators
+layout: $(LAYOUT)/ota_core.gds $(LAYOUT)/charge_core.gds
 
 $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	mkdir -p $(LAYOUT)
@@ -43,7 +42,11 @@ $(LAYOUT)/ota_core.gds: layout/ota_core.tcl
 	test -s $@
 
 # Magic's flat extraction, as signoff makes it, with each group of parallel fingers
-# as one device. The neuron's configuration simulates this netlist.
+# as one device. The neuron's configuration simulates this netlist. It is kept out
+# of layout, because the extraction refuses a layout that does not match its
+# schematic, which ota_core's own layout fault needs to reach its lvs check.
+merged: $(BUILD)/merged/ota_core.spice
+
 $(BUILD)/merged/ota_core.spice: $(LAYOUT)/ota_core.gds rioneuron/merge_fingers.py
 	signoff extract signoff/ota_core.toml ota_core > $(LAYOUT)/ota_core_extract.log 2>&1 || (cat $(LAYOUT)/ota_core_extract.log; exit 1)
 	$(PYTHON) -m rioneuron.merge_fingers $(BUILD)/extracted/ota_core.spice $@
