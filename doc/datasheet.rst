@@ -464,18 +464,24 @@ it (Design review, section Offset null in place of Caz).
 Power
 -----
 
-The supply power of the transistor circuit at 5 MHz is the row power in the
-results (power bench at tt, ota_core extracted and the other blocks from their
-schematics, against the specification's 1.3 mW). Most of it is the integrator amplifier, whose
-branches are set to 160 uA (tail), 80 uA (Ahuja branch) and 200 uA (output
-stage).
+The supply power at 5 MHz is the row power in the results, judged at tt as
+the specification gives it (power bench, ota_core and the charge core
+extracted, the comparator and the phase generator from their schematics). The
+project's own rows report it at every corner with the currents out of the
+vreset and vth sources over the same ten cycles of the input pattern. Most of
+the supply current is the integrator amplifier, whose branches are set to
+160 uA (tail), 80 uA (Ahuja branch) and 200 uA (output stage). The vreset
+source charges the synapse plates and the trim DAC in every cycle and
+delivers about 5 uA, so the vreset line of an array of neurons must be sized
+for that current per neuron. The vth source only sees the reference mux and
+a gate, and its current is below 3 nA.
 
-The controller adds 6.35 uW at 5 MHz. That figure is OpenROAD's
+The controller adds the power that the flow bench prints, from OpenROAD's
 report_power on the routed controller at the typical Liberty corner, with
 spike_latch toggling in one cycle of ten (``make flow``, routed layout). The
-routed controller has 78 cells, 18 of them flip-flops, on a die of 52.6 x
-52.6 um, with 4.6 ns of setup slack and 0.20 ns of hold slack at the slow and
-fast corners with a 5% derate.
+flow bench also prints the routed controller's cells, flip-flops and die
+area, and its setup and hold slack at the slow and fast Liberty corners with
+a 5% derate, which the results table lists under those corners.
 
 Results
 -------

@@ -904,3 +904,18 @@ Spike-train misses counted by the compare
    margin (``make spiketrains`` on the run of 4f2d6f6). The table now counts
    fire-free runs of the ideal neuron, each differing or not, and leaves out
    a run that starts while the model is still out of step.
+Model drift read from the cycle after a reset
+   With the charge core extracted, model_agreement rose to 1.03, 1.34 and
+   1.64 LSB at tt, ss_cold and ff_hot (``bash .ci/run`` on commit 81f6060),
+   the worst at the end of the pattern's 95-cycle fire-free run. The model
+   bench fitted drift and leak to idle cycles 12, 13, 21 and 29, and cycle 12
+   is the first after a reset. It still carries the reset's settling, +0.026,
+   +0.041 and +0.026 LSB, while cycle 13 at the same level moves by -0.002,
+   +0.001 and -0.0005 LSB. The fit spread that step over every cycle as a
+   drift of +0.010, +0.019 and +0.009 LSB a cycle, against -0.002, +0.005
+   and -0.003 on the accumulate bench. The fit now starts at cycle 13: the
+   model's drift is -0.003, +0.001 and -0.002 LSB a cycle, and
+   model_agreement 0.29 to 0.49 LSB, with the same trim codes and no fire
+   that differs (``signoff sim signoff/rioneuron.toml model``). The step of
+   the first cycle after a fire stays out of the model, about 0.03 LSB once.
+

@@ -160,7 +160,10 @@ TRIP_READS = range(1, 8)        # bisection decisions
 RESET_READS = [3, 4, 5, 6, 7, 12]   # the first resets from the operating point still settle
 CODE_READS = {24: 9, 40: 10}
 CAL_READ = 11                   # reset level in calibration, without the half step
-IDLE_CYCLES = [12, 13, 21, 29]
+# Cycle 12 is the first after a reset and still carries the reset's settling
+# (+0.03 to +0.04 LSB on the extracted core), which a fit would spread over every
+# idle cycle as drift, so the fit starts at 13.
+IDLE_CYCLES = [13, 21, 29]
 POSITIVE_BITS = [14, 15, 16, 17]
 NEGATIVE_BITS = [22, 23, 24, 25]
 FULL_POSITIVE = 18
