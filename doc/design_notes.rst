@@ -904,6 +904,7 @@ Spike-train misses counted by the compare
    margin (``make spiketrains`` on the run of 4f2d6f6). The table now counts
    fire-free runs of the ideal neuron, each differing or not, and leaves out
    a run that starts while the model is still out of step.
+
 Model drift read from the cycle after a reset
    With the charge core extracted, model_agreement rose to 1.03, 1.34 and
    1.64 LSB at tt, ss_cold and ff_hot (``bash .ci/run`` on commit 81f6060),
