@@ -702,10 +702,14 @@ Idle drift on the extracted core
 Figures not met yet
 -------------------
 
-These figures miss a stretch row. Each is listed in signoff/pending. The
-threshold error within half an LSB, which the first cut missed by 5 of 40
-samples, is now met: -0.44 to +0.19 LSB over the 40 samples of the trim
-bench (``bash .ci/run`` on commit 76e1b3b).
+These figures miss a stretch row. Each is listed in signoff/pending.
+
+Threshold error within half an LSB (stretch)
+   With the charge core extracted, the trim bench gives -0.4375 to
+   +0.0625 LSB over the 20 samples at ss_cold and -0.8125 to +0.0625 LSB at
+   ff_hot, where sample 5 alone lies outside 0.5 LSB (``bash .ci/run`` on
+   commit 81f6060). The row at 1 LSB is met. On the schematic charge core
+   the worst sample had been ss_cold sample 1 at -0.5625 LSB.
 
 Settling within 40 ns (stretch)
    The settle bench gives 64.4 ns at tt, 66.0 ns at ss_cold and 66.1 ns at
