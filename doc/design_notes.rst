@@ -714,7 +714,9 @@ Threshold error within half an LSB (stretch)
 Settling within 40 ns (stretch)
    The settle bench gives 64.4 ns at tt, 66.0 ns at ss_cold and 66.1 ns at
    ff_hot for the 480 mV step on the extracted ota_core (``bash .ci/run`` on
-   commit 76e1b3b), which meets the 80 ns row but not the 40 ns stretch. The
+   commit 76e1b3b), which meets the 80 ns row but not the 40 ns stretch.
+   With the charge core extracted as well, its loads give 68.6, 70.4 and
+   71.1 ns (``bash .ci/run`` on commit 81f6060). The
    integrate loop crosses unity at 17.9 to 18.8 MHz, a time constant near
    8.7 ns, and the slew rate is 32 V/us at ss_cold. The larger Cc that the
    reset sample needs took the first cut's 54 to 60 ns to these figures.
