@@ -951,11 +951,22 @@ Plots
    extracted and the other blocks from their schematics.
 
 .. figure:: ota_core_layout.png
-   :width: 60%
+   :width: 50%
 
    ota_core (bias and amplifier) as drawn, 125.2 x 270.3 um, rendered by
-   ``make layout-png`` from the layout script, unchanged since commit
-   bf587cd.
+   ``make layout-png`` from layout/ota_core.tcl, unchanged since commit
+   817b507.
+
+.. figure:: charge_core_layout.png
+   :width: 100%
+
+   charge_core as drawn, 626.7 x 159.8 um, rendered by ``make layout-png``
+   from layout/charge_core.tcl as of commit e4de2f5. The MIM arrays sit
+   at the upper left: Caz, then the unit array of the eight synapses and Cf
+   (five Cf columns on each side of the eight synapse columns, one dummy
+   ring), then the trim DAC's half units. The switch and latch cells of the
+   integrator network, the eight synapses and the trim DAC form a row along
+   the bottom edge.
 
 Pending
 -------
