@@ -58,8 +58,8 @@ Results
 
 Extracted layout of charge_core, from ``make parasitics`` (``signoff sim
 signoff/charge_core.toml parasitics`` at tt, ss_cold and ff_hot) on commit
-e4de2f5. Rerun the target rather than editing this part. The largest data
-lines are reset onto X, reset onto S and reset onto N.
+97b4f04 with uncommitted changes. Rerun the target rather than editing this
+part. The largest data lines are reset onto X, reset onto S and reset onto N.
 
 =========================================== ======== ======== ======== ===== ===============
 Figure                                      tt       ss_cold  ff_hot   Unit  Budget
