@@ -711,6 +711,15 @@ Threshold error within half an LSB (stretch)
    commit 81f6060). The row at 1 LSB is met. On the schematic charge core
    the worst sample had been ss_cold sample 1 at -0.5625 LSB.
 
+   Attempt 1, on the first drawing of the charge core with XMx1 at 4 um
+   (``signoff sim -j 1 signoff/rioneuron.toml trim --corner C``, 20 samples
+   at ss_cold and ff_hot): the vth-side NMOS of the reference mux widened to
+   4 um, so that the reference follows vth at ss_cold, and phi1 started only
+   after the comparator has decided. It gave -0.5625 to -0.0625 LSB at
+   ss_cold and -0.6875 to -0.0625 LSB at ff_hot, against -0.0625 to +0.0625
+   and -0.8125 to -0.0625 LSB on the same drawing without it, so ff_hot
+   sample 5 moved in but ss_cold sample 5 moved out. It was not kept.
+
 Settling within 40 ns (stretch)
    The settle bench gives 64.4 ns at tt, 66.0 ns at ss_cold and 66.1 ns at
    ff_hot for the 480 mV step on the extracted ota_core (``bash .ci/run`` on
