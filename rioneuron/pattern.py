@@ -1,7 +1,7 @@
 """Seeded input patterns for the whole-neuron benches, and their stimulus decks.
 
-python3 -m rioneuron.pattern writes tests/cases/pattern_100.txt and .sp and
-tests/cases/accumulate_16.txt and .sp. The .sp files are generated and say so.
+python3 -m rioneuron.pattern writes tests/cases/pattern_100.txt and .sp,
+tests/cases/hold_100.txt and .sp and tests/cases/accumulate_16.txt and .sp. The .sp files are generated and say so.
 """
 
 import argparse
@@ -139,6 +139,32 @@ def accumulate_pattern(cycles=16, idle=17):
     return weights, spikes
 
 
+HOLD_WEIGHTS = (15, 9, -7, 7, -12, 6, -3, 11)
+
+
+def hold_pattern(cycles=100, step_cycle=94):
+    """The membrane raised to 3 LSB below threshold in two cycles and held there,
+    with -7 and +7 together in every third cycle, then stepped to 3 LSB above it
+    in step_cycle, so that the next compare must fire after a long run near
+    threshold. A +15 follows the fire, and the remaining cycles are idle."""
+    weights = np.array(HOLD_WEIGHTS)
+    rows = [[1, 1, 0, 1, 0, 1, 0, 1], [0, 0, 0, 1, 0, 1, 0, 0]]
+    for k in range(2, cycles):
+        row = [0] * SYNAPSES
+        if k == step_cycle:
+            row[5] = 1
+        elif k == step_cycle + 2:
+            row[0] = 1
+        elif k < step_cycle and k % 3 == 0:
+            row[2] = row[3] = 1
+        rows.append(row)
+    spikes = np.array(rows)
+    fires, _ = check_pattern(weights, spikes, timing.THETA)
+    if list(np.nonzero(fires)[0]) != [step_cycle + 1]:
+        raise PatternError("the hold pattern must fire once, at the compare after its step")
+    return weights, spikes
+
+
 def _vectors_with_sum(weights, total):
     """Spike vectors with the given packet that use at least one negative weight."""
     vectors = []
@@ -249,6 +275,11 @@ def main():
     note = "100-cycle input pattern with a 95-cycle fire-free run"
     write_text(args.out / "pattern_100.txt", weights, spikes, timing.THETA, args.seed, note)
     write_sources(args.out / "pattern_100.sp", weights, spikes, timing.ready_edge(), note)
+
+    weights, spikes = hold_pattern()
+    note = "100-cycle input pattern holding the membrane 3 LSB below threshold, then 3 LSB above"
+    write_text(args.out / "hold_100.txt", weights, spikes, timing.THETA, "none", note)
+    write_sources(args.out / "hold_100.sp", weights, spikes, timing.ready_edge(), note)
 
     weights, spikes = accumulate_pattern()
     note = "16 mixed-sign cycles netting +7 LSB each, a fire from 1.33 V, then idle cycles"
