@@ -15,7 +15,8 @@ def test_committed_cases_match_their_generator(tmp_path):
         pattern.main()
     finally:
         sys.argv = saved
-    for name in ("pattern_100.txt", "pattern_100.sp", "accumulate_16.txt", "accumulate_16.sp"):
+    for name in ("pattern_100.txt", "pattern_100.sp", "hold_100.txt", "hold_100.sp",
+                 "accumulate_16.txt", "accumulate_16.sp"):
         assert (tmp_path / name).read_text() == (pattern.CASES / name).read_text(), name
 
 
@@ -26,6 +27,20 @@ def test_pattern_keeps_its_rules():
     assert list(got_fires) == list(fires)
     assert np.min(np.abs(membrane - theta)) >= 3
     assert membrane.min() >= pattern.LOW_LSB and membrane.max() <= pattern.HIGH_LSB
+
+
+def test_hold_pattern_sits_three_lsb_below_threshold_then_fires_once():
+    weights, spikes, theta, fires = pattern.read_text(pattern.CASES / "hold_100.txt")
+    _, membrane = ideal_neuron(weights, spikes, theta)
+    assert len(spikes) == 100
+    assert np.all(membrane[1:94] == theta - 3)
+    assert membrane[94] == theta + 3
+    assert list(np.nonzero(fires)[0]) == [95]
+
+
+def test_hold_pattern_refuses_a_step_that_does_not_fire():
+    with pytest.raises(PatternError, match="fire once"):
+        pattern.hold_pattern(step_cycle=99)
 
 
 def test_generator_is_seeded():
