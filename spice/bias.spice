@@ -6,7 +6,9 @@
 * own diode and an RC filter, because the noise of a bias diode enters the amplifier
 * 1:1 or multiplied and is then frozen on Caz at every reset. vbo feeds only the
 * output stage and has its own diode, so the output swing, which couples into vbo through
-* XM7's gate-drain capacitance, cannot reach the other lines.
+* XM7's gate-drain capacitance, cannot reach the other lines. The filters' corners lie
+* far above what Caz removes (tens of kHz), so the reset samples each filter's whole
+* kT/C and a line's noise falls only with a larger capacitor, not a larger resistor.
 
 * reference
 XMb1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the 10 uA
@@ -20,8 +22,8 @@ XRb6a sb6 sb6b vss sky130_fd_pr__res_high_po w=0.35 l=1 $ four units of XRsink i
 XRb6b sb6b sb6c vss sky130_fd_pr__res_high_po w=0.35 l=1
 XRb6c sb6c sb6d vss sky130_fd_pr__res_high_po w=0.35 l=1
 XRb6d sb6d vss vss sky130_fd_pr__res_high_po w=0.35 l=1
-XRn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, corner near 1 MHz with XCn
-XCn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitance
+XRn vbnd vbn vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, corner near 0.75 MHz with XCn
+XCn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 7 pF gate capacitance
 
 * Ahuja return line, fed by a copy of the sink diode so that return and sink track
 XMb9 vbrd vbnd sb9 vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 20 uA, 55 mV above saturation at ss_cold
@@ -31,7 +33,7 @@ XRb9c sb9c sb9d vss sky130_fd_pr__res_high_po w=0.35 l=1
 XRb9d sb9d vss vss sky130_fd_pr__res_high_po w=0.35 l=1
 XMb8 vbrd vbrd vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=2 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ XMret / 4
 XRr vbrd vbr vss sky130_fd_pr__res_high_po w=0.35 l=30
-XCr vdd vbr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ to vdd, the return's source
+XCr vdd vbr vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ to vdd, the return's source
 
 * Cascode gate. A replica of XMc on a resistor puts xc near 0.45 V, which leaves
 * XMsink and its resistor 90 mV above saturation at ff_hot and XMc 150 mV there.
@@ -44,7 +46,7 @@ XCc vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 
 * tail line
 XRt vbp vbt vss sky130_fd_pr__res_high_po w=0.35 l=30
-XCt vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCt vdd vbt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * output stage line
 XMb12 vbod ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA
