@@ -48,7 +48,7 @@ set synapse_strips {
           XMsignp XMw3p XMw2p XMw1p XMw0p}
 }
 set network_strips {
-    nfet {XMsn XMdummy XMx1 ~XMx2 XMss}
+    nfet {~XMsn XMdummy XMx1 ~XMx2 XMss}
     nfet {XMi1n XMi2n XMi3n XMi4n XMr1n XMr2n XMr3n XMr4n}
     pfet {XMi1p XMi2p XMi3p XMi4p XMr1p XMr2p XMr3p XMr4p}
 }
@@ -66,10 +66,18 @@ set trim_strips {
 set synapse_spines {plate3 plate2 plate1 plate0 vss vdd vreset phi1 phi2 mask spike sign w3 w2 w1 w0}
 set network_spines {vss - n - vss - s - vss - x - vss vmem vdd vreset phi1e phi2e reset}
 
-# Tracks below the strips come in name order, except those listed, which come first in
-# the order given. The network keeps a quiet track between s and vmem, whose coupling
-# would add to Cf, and next to x.
+# Tracks on each side of a strip come in name order, except those listed, which come
+# first in the order given, bottom up. The network keeps a quiet track next to x.
 set network_tracks {n s vreset vmem vss x}
+
+# Any capacitance between N and vmem leaks the membrane onto S through Caz in every
+# cycle. XMsn is drawn shielded with vmem on its left, and vmem leaves it upwards to
+# the first track above the strip, so no vmem wire comes near n's stubs, tracks or
+# spine. The shield also takes most of gn's coupling off N. XMdummy is drawn the same
+# way, so that gd still takes back what gn leaves there, because the charge the reset
+# leaves on N sets the idle drift.
+set network_shielded {XMsn XMdummy}
+set network_raised {vmem}
 set trim_spines {oppose plate5 plate4 plate3 plate2 plate1 plate0 half_down half_up vss vdd vreset rst cal
                  code5 code4 code3 code2 code1 code0}
 
@@ -176,15 +184,22 @@ proc read_devices {file} {
 
 # One generator cell for each transistor size, with its gate contact on top only, so
 # drain and source leave downwards in metal1 and the gate upwards.
-proc device_cell {kind width length} {
+#
+# A shielded device has its diffusion contacts 0.35 um from the gate instead of 0.145,
+# and a grounded li1 line with metal1 over it runs over the gate between them, tied to
+# the ring's bottom side. Magic's sidewall capacitance couples an edge to the nearest
+# facing edge only, so drain and source no longer see each other (0.83 fF at w=5).
+proc device_cell {kind width length {shielded 0}} {
     global device_shape origin_offset
     set cell dev_${kind}_[string map {. p} $width]_[string map {. p} $length]
+    if {$shielded} { append cell _shielded }
     if {[dict exists $device_shape $cell]} { return $cell }
     load $cell
     box 0 0 0 0
     set defaults [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-    sky130::sky130_fd_pr__${kind}_01v8_draw [dict merge $defaults \
-        [list w $width l $length nf 1 guard 1 botc 0 viagl 100 viagr 100]]
+    set options [list w $width l $length nf 1 guard 1 botc 0 viagl 100 viagr 100]
+    if {$shielded} { lappend options gate_to_diffcont 0.35 }
+    sky130::sky130_fd_pr__${kind}_01v8_draw [dict merge $defaults $options]
     lassign [cell_bbox] x1 y1 x2 y2
     set contact [expr {$kind eq "nfet" ? "ndiffc" : "pdiffc"}]
     box [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
@@ -194,6 +209,17 @@ proc device_cell {kind width length} {
     select area polycont
     lassign [lmap value [select bbox] { expr {$value * 0.005} }] px1 py1 px2 py2
     select clear
+    if {$shielded} {
+        select area [expr {$kind eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]
+        set ring [expr {[lindex [select bbox] 1] * 0.005 + 0.085}]
+        select clear
+        set gx [expr {($px1 + $px2) / 2.0}]
+        set top [expr {$py1 - 0.2}]
+        paint_box locali [expr {$gx - 0.085}] [expr {$ring - 0.085}] [expr {$gx + 0.085}] $top
+        paint_box metal1 [expr {$gx - 0.07}] $ring [expr {$gx + 0.07}] $top
+        paint_box viali [expr {$gx - 0.085}] [expr {$ring - 0.085}] [expr {$gx + 0.085}] [expr {$ring + 0.085}]
+        paint_box metal1 [expr {$gx - 0.115}] [expr {$ring - 0.145}] [expr {$gx + 0.115}] [expr {$ring + 0.145}]
+    }
     dict set device_shape $cell [dict create bbox [list $x1 $y1 $x2 $y2] \
         source [expr {$cx1 + 0.085}] drain [expr {$cx2 - 0.085}] diffusion [expr {($cy1 + $cy2) / 2.0}] \
         gate [expr {($px1 + $px2) / 2.0}] gate_y [expr {($py1 + $py2) / 2.0}] \
@@ -205,9 +231,10 @@ proc device_cell {kind width length} {
 # A switch cell: strips of single-finger transistors, each with its own guard ring,
 # with horizontal metal2 tracks below for drain, source and body and above for the
 # gates. The listed nets, and any net used on more than one side of a strip, get a
-# vertical metal3 spine left of the strips. Returns the spines as {net x}, the
-# cell's height and its width.
-proc draw_switch_cell {cell devices strips spine_order track_order} {
+# vertical metal3 spine left of the strips. A raised net leaves its devices upwards
+# to a track among the gates, and its spine starts at that track. Returns the spines
+# as {net x foot}, the cell's height and its width.
+proc draw_switch_cell {cell devices strips spine_order track_order {shielded {}} {raised {}}} {
     global device_shape track_pitch track_width spine_pitch spine_width
 
     # strips: the devices in each and the nets on each side
@@ -223,7 +250,7 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
                 dict set values source [dict get $values drain]
                 dict set values drain $drain
             }
-            dict set values cell [device_cell $kind [dict get $values w] [dict get $values l]]
+            dict set values cell [device_cell $kind [dict get $values w] [dict get $values l] [expr {$name in $shielded}]]
             lappend row $values
         }
         lappend rows $row
@@ -232,7 +259,10 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
     set index 0
     foreach row $rows {
         foreach values $row {
-            foreach role {source drain body} { dict set sides [dict get $values $role] below.$index 1 }
+            foreach role {source drain body} {
+                set net [dict get $values $role]
+                dict set sides $net [expr {$net in $raised ? "above" : "below"}].$index 1
+            }
             dict set sides [dict get $values gate] above.$index 1
         }
         incr index
@@ -261,18 +291,22 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
     load $cell
     set y 0.5
     set index 0
+    set foot {}
     foreach row $rows {
         set below {}
         set above {}
         foreach values $row {
-            set shape [dict get $device_shape [dict get $values cell]]
-            foreach role {source drain body} { lappend below [dict get $values $role] }
+            foreach role {source drain body} {
+                set net [dict get $values $role]
+                if {$net in $raised} { lappend above $net } else { lappend below $net }
+            }
             lappend above [dict get $values gate]
         }
-        set below [lsort -unique $below]
-        set below [concat [lmap net $track_order { if {$net ni $below} continue; set net }] \
-            [lmap net $below { if {$net in $track_order} continue; set net }]]
-        set above [lsort -unique $above]
+        foreach side {below above} {
+            set nets [lsort -unique [set $side]]
+            set $side [concat [lmap net $track_order { if {$net ni $nets} continue; set net }] \
+                [lmap net $nets { if {$net in $track_order} continue; set net }]]
+        }
         set bottom_height 0
         set top_height 0
         foreach values $row {
@@ -293,8 +327,9 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
             place $device $cx $centre
             set x [expr {$cx + $x2}]
             foreach role {source drain} {
-                lappend connections [list [dict get $values $role] below [expr {$cx + [dict get $shape $role]}] \
-                    [expr {$centre + [dict get $shape diffusion]}] metal1]
+                set net [dict get $values $role]
+                lappend connections [list $net [expr {$net in $raised ? "above" : "below"}] \
+                    [expr {$cx + [dict get $shape $role]}] [expr {$centre + [dict get $shape diffusion]}] metal1]
             }
             lappend connections [list [dict get $values body] below [expr {$cx + [dict get $shape bar]}] \
                 [expr {$centre + [dict get $shape bar_bottom]}] metal1]
@@ -331,6 +366,7 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
                     set sx [dict get $spine_x $net]
                     hline metal2 $ty [expr {$sx - 0.19}] [expr {[lindex $xs end] + 0.16}] $track_width
                     via via2 $sx $ty
+                    if {$net in $raised} { dict set foot $net [expr {$ty - 0.19}] }
                 } else {
                     hline metal2 $ty [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $track_width
                 }
@@ -341,10 +377,14 @@ proc draw_switch_cell {cell devices strips spine_order track_order} {
         incr index
     }
 
-    # spines over the whole height
-    foreach item $spines {
+    # spines over the whole height, a raised net's from its track up
+    set spines [lmap item $spines {
         lassign $item net sx
-        if {$net ne "gap"} { vline metal3 $sx 0 $y $spine_width }
+        list $net $sx [expr {[dict exists $foot $net] ? [dict get $foot $net] : 0}]
+    }]
+    foreach item $spines {
+        lassign $item net sx bottom
+        if {$net ne "gap"} { vline metal3 $sx $bottom $y $spine_width }
     }
     remember_origin $cell
     return [list $spines $y [dict get $::cell_right $cell]]
@@ -515,13 +555,14 @@ set device_shape {}
 set origin_offset {}
 set cell_right {}
 set cells {
-    network integrator_network.spice network_strips network_spines network_tracks
-    trim    trimdac.spice            trim_strips    trim_spines    {}
-    synapse synapse.spice            synapse_strips synapse_spines {}
+    network integrator_network.spice network_strips network_spines network_tracks network_shielded network_raised
+    trim    trimdac.spice            trim_strips    trim_spines    {}             {}               {}
+    synapse synapse.spice            synapse_strips synapse_spines {}             {}               {}
 }
-foreach {name file strips spines tracks} $cells {
+foreach {name file strips spines tracks shielded raised} $cells {
+    set options [lmap setting [list $tracks $shielded $raised] { expr {$setting eq "" ? "" : [set $setting]} }]
     dict set switch_cell $name [draw_switch_cell charge_core_$name [read_devices spice/$file] \
-        [set $strips] [set $spines] [expr {$tracks eq "" ? "" : [set $tracks]}]]
+        [set $strips] [set $spines] {*}$options]
 }
 
 # Cell row, left to right. Each instance maps the cell's nets to the top cell's, and
@@ -547,9 +588,9 @@ foreach {instance cell nets} $instances {
     lassign [dict get $switch_cell $cell] spines height width
     place charge_core_$cell $x 0
     foreach item $spines {
-        lassign $item net sx
+        lassign $item net sx foot
         set global [expr {$net eq "shield" ? "shield" : ([dict exists $nets $net] ? [dict get $nets $net] : "")}]
-        if {$global ne ""} { lappend spine_at [list $global [expr {$x + $sx}] $height $instance] }
+        if {$global ne ""} { lappend spine_at [list $global [expr {$x + $sx}] $height $instance $foot] }
     }
     set row_top [expr {max($row_top, $height)}]
     set x [expr {$x + $width + 2.0}]
@@ -565,6 +606,15 @@ proc spine_x {net {instance ""}} {
     fail "no spine for $net"
 }
 
+proc spine_foot {net} {
+    global spine_at
+    foreach item $spine_at {
+        lassign $item name x height owner foot
+        if {$name eq $net} { return $foot }
+    }
+    fail "no spine for $net"
+}
+
 # buses under the cell row, port spines down to the bottom edge
 set bottom [expr {-1.0 - [llength $buses] * $bus_pitch}]
 set index 0
@@ -573,14 +623,14 @@ foreach net $buses {
     incr index
 }
 foreach item $spine_at {
-    lassign $item net sx height
+    lassign $item net sx height instance foot
     if {$net eq "shield"} { set net vss }
     if {[dict exists $bus_y $net]} {
         set y [dict get $bus_y $net]
         vline metal3 $sx [expr {$y - 0.3}] 0 $spine_width
         via via3 $sx $y
         dict lappend bus_points $net $sx
-    } elseif {![string match *plate* $net] && $net ni {x n s}} {
+    } elseif {![string match *plate* $net] && $net ni {x n s} && $foot == 0} {
         vline metal3 $sx $bottom 0 $spine_width
     }
 }
@@ -820,8 +870,10 @@ foreach port $ports {
         box [grid [expr {$px + 0.1}]]um [grid [expr {$py - 0.3}]]um [grid [expr {$px + 0.7}]]um [grid [expr {$py + 0.3}]]um
         label $port c metal4
     } else {
+        # A raised spine ends inside the network cell, so its label gets metal3 of its own.
         set px [spine_x $port]
-        box [grid [expr {$px - 0.15}]]um [grid $bottom]um [grid [expr {$px + 0.15}]]um [grid [expr {$bottom + 0.5}]]um
+        set py [expr {[spine_foot $port] == 0 ? $bottom : [spine_foot $port]}]
+        paint_box metal3 [expr {$px - 0.15}] $py [expr {$px + 0.15}] [expr {$py + 0.5}]
         label $port c metal3
     }
     port make $number

@@ -226,6 +226,9 @@ def figures(netlist, lone, model):
     result["unit_fF"] = model[side] * 1e15
     result["lone_plate_fF"] = lone[side]["plate"] * 1e15
 
+    # N to vmem, which leaks each membrane step onto S through Caz once the reset is open
+    result["n_vmem_fF"] = netlist.between(N, VMEM) * 1e15
+
     # phase lines onto X
     phi1, phi2 = netlist.between("phi1", X), netlist.between("phi2", X)
     result["phi1_x_fF"] = phi1 * 1e15
@@ -396,6 +399,7 @@ ROWS = [
     ("data_n_fF", "Largest data line onto N", "fF", "at most 0.1"),
     ("x_wiring_pct", "Wiring on X against the synapse units", "%", "at most 10"),
     ("cf_units", "Cf against the mean synapse unit", "units", "150 within 0.1%"),
+    ("n_vmem_fF", "N to vmem, a leak of the membrane onto S", "fF", "at most 0.05"),
     ("gain_error_pct", "Worst bit gain against Cf", "%", ""),
     ("bit3_extra_fF", "Bit 3 unit beyond the lone unit (mean)", "fF", ""),
     ("bit2_extra_fF", "Bit 2 unit beyond the lone unit (mean)", "fF", ""),

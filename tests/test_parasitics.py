@@ -32,6 +32,7 @@ def test_capacitors_add_up_by_pair_in_any_order_and_unit():
     assert netlist.between("phi2", "x") == pytest.approx(0.04e-15)
     assert netlist.between("x", "vss") == pytest.approx(25e-15)
     assert netlist.between("x", "phi1e") == 0.0
+    assert netlist.between("n", "vmem") == pytest.approx(0.12e-15)
 
 
 def test_a_capacitor_on_one_net_is_left_out():
@@ -89,7 +90,7 @@ def test_a_unit_that_is_not_square_fails():
 # figures on a whole core written out here, with known answers
 
 def core(extra_bit=(0.1, 0.1, 0.1, 0.1), extra_cf=0.1, x_vmem=0.0, phi=(0.0, 0.0), data_x=0.05,
-         skip=None, short=None, x_vss=50.0):
+         skip=None, short=None, x_vss=50.0, n_vmem=0.0):
     """A charge core whose every unit carries LONE's plate figure plus the given extra (fF).
     skip leaves out a synapse bit, short one unit of a bit (as a shorted dummy)."""
     lone = LONE[2.0]["plate"] * 1e15
@@ -118,7 +119,7 @@ def core(extra_bit=(0.1, 0.1, 0.1, 0.1), extra_cf=0.1, x_vmem=0.0, phi=(0.0, 0.0
         lines.append(f"X{number} n s sky130_fd_pr__cap_mim_m3_1 l=2 w=2")
         number += 1
     lines.append(f"Ccaz n s {320 * lone}f")
-    lines += [f"Cxv x vmem {x_vmem}f", f"C1 phi1 x {phi[0]}f", f"C2 phi2 x {phi[1]}f",
+    lines += [f"Cxv x vmem {x_vmem}f", f"Cnv vmem n {n_vmem}f", f"C1 phi1 x {phi[0]}f", f"C2 phi2 x {phi[1]}f",
               f"Cd1 spike3 x {data_x}f", "Cd2 w5_2 x 0.02f", "Cd3 trim4 s 0.07f", "Cd4 reset n 0.03f",
               "Cg gx1 x 0.09f", f"Cxg x vss {x_vss}f", "Csg s vss 300f", "Cpe phi1e x 0.01f", "Cpf phi2e x 0.01f",
               ".ends charge_core"]
@@ -141,6 +142,14 @@ def test_x_to_vmem_adds_to_cf():
     # Cf = 150 x 9.1 + 1.5 fF against a unit of 9.1 fF
     assert result["cf_units"] == pytest.approx(150 + 1.5 / 9.1)
     assert result["x_vmem_fF"] == pytest.approx(1.5)
+
+
+def test_n_to_vmem_is_its_own_figure_and_leaves_cf_alone():
+    result, _ = parasitics.figures(core(n_vmem=0.12), LONE, MODEL)
+    assert result["n_vmem_fF"] == pytest.approx(0.12)
+    assert result["cf_units"] == pytest.approx(150)
+    result, _ = parasitics.figures(core(), LONE, MODEL)
+    assert result["n_vmem_fF"] == 0.0
 
 
 def test_a_heavier_bit_shows_in_its_extra_and_the_gain_error():

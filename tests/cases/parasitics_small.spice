@@ -18,4 +18,6 @@ Cw5 x phi1 0.03f
 Cw6 spike0 x 0.012f
 Cw7 s vmem 0.6f
 Cw8 x x 1p
+Cw9 vmem n 0.1f
+Cw10 n vmem 20a
 .ends charge_core
