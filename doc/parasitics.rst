@@ -58,28 +58,29 @@ Results
 
 Extracted layout of charge_core, from ``make parasitics`` (``signoff sim
 signoff/charge_core.toml parasitics`` at tt, ss_cold and ff_hot) on commit
-97b4f04 with uncommitted changes. Rerun the target rather than editing this
-part. The largest data lines are reset onto X, reset onto S and reset onto N.
+6d70074. Rerun the target rather than editing this part. The largest data
+lines are reset onto X, reset onto S and reset onto N.
 
 =========================================== ======== ======== ======== ===== ===============
 Figure                                      tt       ss_cold  ff_hot   Unit  Budget
 =========================================== ======== ======== ======== ===== ===============
 Net coupling of phi2 less phi1 onto X       0        0        0        fF    at most 0.02
-Largest data line onto X                    0.03662  0.03662  0.03662  fF    at most 0.1
+Largest data line onto X                    0.0366   0.0366   0.0366   fF    at most 0.1
 Largest data line onto S                    0.0274   0.0274   0.0274   fF    at most 0.1
-Largest data line onto N                    0.03972  0.03972  0.03972  fF    at most 0.1
-Wiring on X against the synapse units       6.704    5.514    8.245    %     at most 10
-Cf against the mean synapse unit            150.03   150.02   150.03   units 150 within 0.1%
-Worst bit gain against Cf                   0.0696   0.05742  0.08527  %
+Largest data line onto N                    0.03981  0.03981  0.03981  fF    at most 0.1
+Wiring on X against the synapse units       6.71     5.52     8.253    %     at most 10
+Cf against the mean synapse unit            150.01   150.01   150.02   units 150 within 0.1%
+N to vmem, a leak of the membrane onto S    0.00188  0.00188  0.00188  fF    at most 0.05
+Worst bit gain against Cf                   0.06212  0.05125  0.07611  %
 Bit 3 unit beyond the lone unit (mean)      0.1557   0.1557   0.1557   fF
 Bit 2 unit beyond the lone unit (mean)      0.1568   0.1568   0.1568   fF
 Bit 1 unit beyond the lone unit (mean)      0.1568   0.1568   0.1568   fF
 Bit 0 unit beyond the lone unit (mean)      0.1567   0.1567   0.1567   fF
 Largest spread of a bit over the synapses   0.005816 0.005816 0.005816 fF
-Cf unit beyond the lone unit (mean)         0.1561   0.1561   0.1561   fF
-X to vmem, part of Cf in integrate          0.264    0.264    0.264    fF
+Cf unit beyond the lone unit (mean)         0.1554   0.1554   0.1554   fF
+X to vmem, part of Cf in integrate          0.262    0.262    0.262    fF
 Largest synapse plate onto S                0.04788  0.04788  0.04788  fF
-S to vss, vdd and vreset                    270.85   270.85   270.85   fF
+S to vss, vdd and vreset                    270.95   270.95   270.95   fF
 Caz bottom plates to substrate (lone units) 158.19   158.19   158.19   fF
 Unit from the kit's model                   9.245    11.24    7.517    fF
 Lone unit plate to plate, taken off         0.3982   0.3982   0.3982   fF
