@@ -21,15 +21,16 @@ set devices {
     XMb11   pfet vbod  vbod   vdd    vdd   40     1
     XM7     pfet out   vbo    vdd    vdd   400    1
     XM1     pfet d1    inn    tail   tail  360    0.25
-    XM2     pfet n1    inp    tail   tail  360    0.25
+    XM2     pfet p2    inp    tail   tail  360    0.25
+    XMk2    pfet n1    vss    p2     tail  60     0.35
     dummy   pfet tail  tail   tail   tail  -      0.25
     XM3     nfet d1    d1     s3     vss   40     2
     XM4     nfet n1    d1     s4     vss   40     2
     XM6     nfet out   n1     vss    vss   100    1
-    XCn     nfet vss   vbn    vss    vss   20     20
+    XCn     nfet vss   vbn    vss    vss   40     20
     XCc     nfet vss   vbc    vss    vss   20     20
-    XCr     pfet vdd   vbr    vdd    vdd   20     20
-    XCt     pfet vdd   vbt    vdd    vdd   20     20
+    XCr     pfet vdd   vbr    vdd    vdd   40     20
+    XCt     pfet vdd   vbt    vdd    vdd   40     20
 }
 
 # high-resistance poly, w = 0.35 um, drawn as units of equal length in series
@@ -57,7 +58,8 @@ set resistors {
 # MIM capacitors, top plate first as in the schematic
 #   name    W   L   top  bottom
 set capacitors {
-    XCc     40  40  xc   out
+    XCca    30  28  xc   out
+    XCcb    30  28  xc   out
 }
 
 # Strips, bottom to top, one letter a finger or a resistor unit. A bar splits a
@@ -75,13 +77,15 @@ set strips {
     degen    res  0.35  1.5   34                                               {3 XR3 4 XR4}
     pair_a   pfet 15    0.25  ddAAAAAABBBBBBBBBBBBAAAAAAdd                     {d dummy A XM1 B XM2}
     pair_b   pfet 15    0.25  ddBBBBBBAAAAAAAAAAAABBBBBBdd                     {d dummy A XM1 B XM2}
+    pcascode pfet 5     0.35  KKKKKKKKKKKK                                     {K XMk2}
     return   pfet 5.5   2     RRRRRR|888|RRRRRR                                {R XMret 8 XMb8}
     mirror   pfet 10    1     TTTTTTTT44TTTTTTTT3355TTTTTTTT44TTTTTTTT         {T XM5 3 XMb3 4 XMb4 5 XMb5}
     ibias    nfet 5     1     BB1122BB                                         {B XMb12 1 XMb1 2 XMb2}
     filter   res  0.35  15    nnrrcctt777                                      {n XRn r XRr c XRc t XRt 7 XRb7}
     outline  res  0.35  8     o                                                {o XRo}
-    ncaps    nfet 20    20    nc                                               {n XCn c XCc}
-    pcaps    pfet 20    20    rt                                               {r XCr t XCt}
+    ncaps    nfet 20    20    nnc                                              {n XCn c XCc}
+    pcaps_a  pfet 20    20    rr                                               {r XCr}
+    pcaps_b  pfet 20    20    tt                                               {t XCt}
 }
 
 set ports {vdd vss ibias inp inn out}
@@ -390,6 +394,11 @@ foreach {strip kind width length fingers letters} $strips {
                 } else {
                     lappend above [list $gate $gx $pad]
                 }
+                # From 0.26 um the generator puts a gate pad at each end of a finger, and
+                # below 0.5 um neither pad meets metal1's minimum area alone, so both are wired.
+                if {$length >= 0.26 && $length < 0.5} {
+                    lappend below [list $gate $gx [expr {-$pad}]]
+                }
             }
         }
         incr index
@@ -440,31 +449,68 @@ foreach {strip kind width length fingers letters} $strips {
     }
 }
 
-# Capacitors right of the strips, bottom up. The top plate is reached from the
-# left on metal4, the bottom plate from its contact strip on the right and below.
+# Capacitors in a row right of the strips. Each net gets a metal4 track above the
+# row for the top plates it serves and one below for the bottom plates, nearest
+# first in table order. A top plate is reached by a drop from its track at its left
+# end, a bottom plate by a riser on its contact strip on the right.
 set x_cap [expr {$right_edge + $cap_gap}]
 set y_cap 1.5
+set row_top 0.0
+set top_nets {}
+set bottom_nets {}
 foreach {name width length top_net bottom_net} $capacitors {
     lassign [dict get $bounds $name] bx1 by1 bx2 by2
     lassign [place ota_core_$name $x_cap $y_cap] x y
-    set cx [expr {$x - $bx1}]
-    set cy [expr {$y - $by1}]
+    dict set plates $name [list [expr {$x - $bx1}] [expr {$y - $by1}]]
+    set row_top [expr {max($row_top, $y + $by2 - $by1)}]
+    set x_cap [expr {$x + $bx2 - $bx1 + $cap_gap}]
+    if {$top_net ni $top_nets} { lappend top_nets $top_net }
+    if {$bottom_net ni $bottom_nets} { lappend bottom_nets $bottom_net }
+}
 
-    set x [dict get $spine $top_net]
-    paint_box metal4 [expr {$x - 0.3}] [expr {$cy - 0.5}] $cx [expr {$cy + 0.5}]
-    via via3 $x $cy
-    lassign [dict get $reach $top_net] low high
-    dict set reach $top_net [list [expr {min($low, $cy)}] [expr {max($high, $cy)}]]
+# drops and risers, then the tracks out to the last of them
+proc cap_track_y {side k} {
+    global row_top y_cap
+    return [expr {$side eq "top" ? $row_top + 1.2 + $k * 2.0 : $y_cap - 1.2 - $k * 2.0}]
+}
+set track_end {}
+set joins {}
+foreach {name width length top_net bottom_net} $capacitors {
+    lassign [dict get $bounds $name] bx1 by1 bx2 by2
+    lassign [dict get $plates $name] cx cy
+    set x [expr {$cx - $width / 2.0 + 1.0}]
+    set y [cap_track_y top [lsearch $top_nets $top_net]]
+    paint_box metal4 [expr {$x - 0.5}] $cy [expr {$x + 0.5}] [expr {$y + 0.5}]
+    lappend joins [list $name top $top_net [expr {$x - 0.5}]]
+    dict set track_end top.$top_net [expr {$x + 0.5}]
 
-    set x [dict get $spine $bottom_net]
-    set y [expr {$cy + $by1 - 1.2}]
+    set y [cap_track_y bottom [lsearch $bottom_nets $bottom_net]]
     paint_box metal4 [expr {$cx + $bx2 - 0.5}] [expr {$y - 0.5}] [expr {$cx + $bx2 - 0.02}] [expr {$cy + $by2 - 0.1}]
-    paint_box metal4 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$cx + $bx2 - 0.02}] [expr {$y + 0.5}]
-    via via3 $x $y
-    lassign [dict get $reach $bottom_net] low high
-    dict set reach $bottom_net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    lappend joins [list $name bottom $bottom_net [expr {$cx + $bx2 - 0.5}]]
+    dict set track_end bottom.$bottom_net [expr {$cx + $bx2 - 0.02}]
+}
 
-    set y_cap [expr {$cy + $by2 + $cap_gap}]
+# a drop or riser must pass no nearer track that runs on past it
+foreach join $joins {
+    lassign $join name side net x
+    foreach nearer [lrange [set ${side}_nets] 0 [expr {[lsearch [set ${side}_nets] $net] - 1}]] {
+        if {[dict get $track_end $side.$nearer] > $x - 0.3} {
+            fail "the $side plate of $name would cross the track of $nearer"
+        }
+    }
+}
+
+foreach side {top bottom} {
+    set k 0
+    foreach net [set ${side}_nets] {
+        set y [cap_track_y $side $k]
+        set x [dict get $spine $net]
+        paint_box metal4 [expr {$x - 0.3}] [expr {$y - 0.5}] [dict get $track_end $side.$net] [expr {$y + 0.5}]
+        via via3 $x $y
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+        incr k
+    }
 }
 
 # spines and port labels
