@@ -33,7 +33,7 @@ Features
 - The amplifier's offset is stored on Caz at every reset, so it follows
   temperature without a recalibration.
 - Two-stage integrator amplifier with Ahuja's cascode compensation, drawn in
-  Magic with a common-centroid input pair (125.2 x 270.3 um).
+  Magic with a common-centroid input pair (160.8 x 303.7 um).
 - Charge core (the eight synapses, the integrator's capacitors and switches
   and the trim DAC) drawn in Magic as one cell of 626.7 x 159.8 um, with every
   ratioed capacitor unit in one MIM array.
@@ -175,7 +175,7 @@ phase 2 then moves the packet onto Cf and leaves the membrane about 100 ns to
 settle before the next compare.
 
 The times below are from the phases bench of ``bash .ci/run`` on a clean clone
-of commit 5224020, with the phase generator and the comparator from their
+of commit ec42a72, with the phase generator and the comparator from their
 schematics. They run from the 50% point of the bench clock (1 ns edges
 through 1 kohm). The rows that hold the gaps between these events are among
 the project's own rows in the results.
@@ -317,7 +317,9 @@ of its weight bits' gains for its sign, plus an offset for its sign when the
 weight is not zero. A reset sets the membrane to reset_level + trim_step x
 (code - 32), and the comparator fires when the membrane exceeds the reference
 (vth, or vreset in calibration) by comparator_offset. The parameters are read
-from a file, one set a corner.
+from a file, one set a corner. The model has no term for the slow rise of a
+long fire-free run at ff_hot (section Membrane noise and the fire-free run),
+which is most of its difference from the transistors there.
 
 The model bench finds every parameter at the corner it runs at, from a
 31-cycle block simulation of the analog part without its controller. Seven
@@ -346,13 +348,13 @@ The integrator amplifier is a two-stage OTA with a PMOS input pair (160 uA
 tail) and an NMOS mirror load, followed by an NMOS common-source stage (XM6)
 with a 200 uA PMOS source. It is compensated by the technique of
 B. K. Ahuja, "An Improved Frequency Compensation Technique for CMOS
-Operational Amplifiers", IEEE Journal of Solid-State Circuits, 1983. Cc (3.3
-pF) runs from the output to the source of a common-gate NMOS, XMc, whose drain
+Operational Amplifiers", IEEE Journal of Solid-State Circuits, 1983. Cc (3.4
+pF, two MIM plates) runs from the output to the source of a common-gate NMOS, XMc, whose drain
 is the first-stage output n1. The feedback current reaches n1 through XMc, so
 Cc has no feedforward path and the loop has no right-half-plane zero. A sink
 (XMsink) sets XMc's current Ic, and a matched PMOS source (XMret) returns Ic
 to n1. The technique was first published for an older process with a larger
-supply, and three things had to change to carry it to 1.8 V.
+supply, and four things had to change to carry it to 1.8 V.
 
 Headroom of the cascode. n1 is the gate of the output stage, so it sits one
 NMOS gate voltage above ground, about 0.7 V. XMc, XMsink and the sink's
@@ -376,11 +378,11 @@ and settle rows hold at every corner on the extracted layout.
 Current to slew Cc. When the output rises, Cc's current enters xc, and XMc
 carries what is left of Ic after it. XMc turns off once Cc takes all of Ic,
 so the rising slew rate can be no more than Ic / Cc. Cc had to grow from the
-first cut's 0.66 pF to 3.3 pF, because the amplifier's noise that Caz freezes
+first cut's 0.66 pF to 3.4 pF, because the amplifier's noise that Caz freezes
 at every reset falls only as kT/Cc (Design notes, section Integrator
 amplifier, which gives the steps with their figures). The settling budget
-allows about 20 ns of slew for a 480 mV step, about 25 V/us, which at 3.3 pF
-needs about 82 uA. The branch therefore carries 80 uA where the first cut had
+allows about 20 ns of slew for a 480 mV step, about 24 V/us, which at 3.4 pF
+needs about 80 uA. The branch therefore carries 80 uA where the first cut had
 40 uA, and the first stage went to a 160 uA tail to keep its bandwidth with
 the larger Cc. The branch is also sized for gm and not only for slew. With too
 small a gm in XMc the Ahuja pole pair is underdamped, and in the hold phase
@@ -396,6 +398,23 @@ the noise bench at tt on the first-cut schematic, Design notes, section
 Integrator amplifier). The
 sink and the mirror load are now long and degenerated, and every bias line
 that feeds current into n1 has its own diode and RC filter.
+
+Gain of the first stage. X samples vreset in phase 1 and joins S in phase 2,
+and S sits dV/A from vreset while the membrane is dV above its reset level,
+so the membrane leaks toward the reset level by 0.88/A of its height in every
+cycle (0.88 is the carry of X onto Cf). The short pair (360/0.25 um), which
+keeps the tail in saturation at ss_cold, has an output resistance of only
+20 kohm at ff_hot, which alone would hold the amplifier to 69 dB, a leak of
+about 300 ppm a cycle, or about 2 LSB lost over 93 cycles held 3 LSB below
+threshold. A longer pair would raise the kit's pfet threshold and take the
+tail out of saturation, so XM2's drain is cascoded instead, by XMk2 with its
+gate on vss, which holds XM2's drain one vsg up, near 1 V. Only the output
+side is cascoded, because d1 is a diode node whose resistance the pair does
+not set. The gain is 84.5 dB at worst (row dc_gain in the results). With n1
+unloaded more of the amplifier's noise is frozen on Caz, which the 3.4 pF Cc
+and the 40 x 20 um MOS capacitors of the sink, return and tail filters keep
+within the 16-cycle noise row. The tail keeps 53 mV above saturation at
+ss_cold.
 
 Synapse switches
 ----------------
@@ -446,15 +465,20 @@ noiseless transient benches cannot show.
 
 A million cycles a corner of seeded random patterns on the model, with this
 noise drawn from seeded generators, agree with that estimate (``make
-spiketrains`` on the run of the results, document Long spike trains on the
-model). No fire-free run of up to 40 cycles fired otherwise than the ideal
-neuron at any corner, and runs of 41 to 60 cycles did so in 0.6 percent of
-cases at ff_hot. Runs of 81 to 100 cycles did so in 0.1 to 1.4 percent of
-cases and runs of 181 to 200 cycles in 4 to 12 percent. Without noise the
-leak of the extracted core (up to 711 ppm a cycle at ff_hot) makes runs of
-more than about 60 cycles at ff_hot miss now and then. For a user this means
-a fire-free run of at most 47 cycles at every corner when any compare may
-come within 3 LSB of the threshold.
+spiketrains`` on the model and noise benches of commit ec42a72, document Long
+spike trains on the model). No fire-free run of up to 40 cycles fired
+otherwise than the ideal neuron at any corner, and runs of 41 to 60 cycles did
+so in 0.6 percent of cases at ff_hot. Runs of 81 to 100 cycles did so in 0.9
+to 7.4 percent of cases and runs of 181 to 200 cycles in 25 to 31 percent.
+Without noise the model fires as the ideal neuron in every run of up to 160
+cycles at every corner, and the transistor neuron fires right after 93 cycles
+held 3 LSB below threshold at every corner (pattern_hold bench, row
+fire_hold). At ff_hot about 18 fA of junction leakage leaves N, so S and
+with it the membrane rise by about 1.1 LSB over 95 cycles after a reset, which
+the model does not hold (scratch run in Design notes, Leak of 690 ppm a cycle,
+and a fire missed after a long run near threshold). For a user this means a fire-free run of at most
+48 cycles at every corner when any compare may come within 3 LSB of the
+threshold.
 
 Because Caz stores the offset again at every reset, the offset storage follows
 temperature and supply with no recalibration, and the noise sample is drawn
@@ -488,21 +512,20 @@ Results
 -------
 
 The tables and plots below come from one run of ``bash .ci/run`` on a clean
-clone of commit 5224020 with an empty HOME, 39.1 minutes on 8 cores shared
-with two other simulations. All three sign-off configurations ended in
-SIGNOFF PASS, and all four planted faults were caught. The whole-neuron
-benches simulate the extracted ota_core (its fingers merged) and the
-extracted charge core, with the comparator and the phase generator from their
-schematics. The model's membrane stayed within 0.49 LSB of the transistors' at
-every compare instant (0.29, 0.46 and 0.49 LSB at tt, ss_cold and ff_hot),
-the model's search found the same trim code as the transistors' at each
-corner, and no fire differed.
+clone of commit ec42a72 with an empty HOME, 86 minutes on 8 cores. All three
+sign-off configurations ended in SIGNOFF PASS, and all four planted faults
+were caught. The whole-neuron benches simulate the extracted ota_core (its
+fingers merged) and the extracted charge core, with the comparator and the
+phase generator from their schematics. The model's membrane stayed within
+1.17 LSB of the transistors' at every compare instant (0.22, 0.26 and 1.17 LSB
+at tt, ss_cold and ff_hot), the model's search found the same trim code as
+the transistors' at each corner, and no fire differed.
 
 .. generated datasheet results: start
 
 Generated by ``make datasheet`` (``python3 -m rioneuron.datasheet_tables`` and
 ``python3 -m rioneuron.datasheet_plots``) from the sign-off run that
-``make test`` left in build/signoff/rioneuron, on commit 5224020. Rerun the
+``make test`` left in build/signoff/rioneuron, on commit ec42a72. Rerun the
 target on a new run rather than editing this part.
 
 Corners: tt, ss_cold and ff_hot. The netlist column says what was simulated.
@@ -531,9 +554,9 @@ Specification's rows
      - Netlist
    * - Model membrane against the transistors at every compare instant of the 100-cycle pattern (``model_agreement``)
      - at most 2 LSB
-     - 0.2907
-     - 0.4603
-     - 0.4934
+     - 0.2202
+     - 0.2612
+     - 1.169
      - LSB
      - model against schematic
    * - Cycles of the 100-cycle pattern that fire otherwise than the ideal weighted sum, typical corner (``fire_pattern_tt``)
@@ -552,14 +575,14 @@ Specification's rows
      - schematic
    * - Membrane after 16 mixed-sign cycles netting +7 LSB each, against the ideal sum (``accumulate16``)
      - at least -2 LSB, at most 2 LSB
-     - -0.7443
-     - -0.5851
-     - -0.9843
+     - -0.06394
+     - 0.00305
+     - -0.04357
      - LSB
      - schematic
    * - Supply power at 5 MHz (``power``)
      - at most 1.3 mW
-     - 0.9877
+     - 0.9873
      - not run
      - not run
      - mW
@@ -567,71 +590,71 @@ Specification's rows
    * - Firing threshold error after the start-up trim, 20 mismatch samples (``threshold_error``)
      - at least -1 LSB, at most 1 LSB
      - not run
-     - -0.4375 (worst of 20)
-     - -0.8125 (worst of 20)
+     - 0.3125 (worst of 20)
+     - -0.5625 (worst of 20)
      - LSB
      - schematic
    * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
      - at least -0.5 LSB, at most 0.5 LSB (stretch)
      - not run
-     - -0.4375 (worst of 20)
-     - **-0.8125 miss** (worst of 20)
+     - 0.3125 (worst of 20)
+     - **-0.5625 miss** (worst of 20)
      - LSB
      - schematic
    * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
      - none, reported (stretch)
      - not run
-     - 5.463 (sigma of 20)
-     - 6.172 (sigma of 20)
+     - 5.929 (sigma of 20)
+     - 7.537 (sigma of 20)
      - mV
      - schematic
    * - Membrane noise per cycle, rms (estimate from .noise) (``noise_cycle``)
      - none, reported (stretch)
-     - 111.4
-     - 106.3
-     - 126.5
+     - 113
+     - 108.6
+     - 127.6
      - uV
      - extracted
    * - Membrane noise after 16 cycles, rms (estimate from .noise) (``noise_16``)
      - none, reported (stretch)
-     - 1087
-     - 894.4
-     - 1395
+     - 1077
+     - 884.9
+     - 1393
      - uV
      - extracted
    * - Phase margin, integrate phase (``pm_integrate``)
      - at least 55 deg
-     - 90.03
-     - 90.99
-     - 89.73
+     - 90.12
+     - 91.11
+     - 89.7
      - deg
      - extracted
    * - Phase margin, hold phase (the loop while the comparator decides) (``pm_hold``)
      - at least 55 deg
-     - 88.93
-     - 89.27
-     - 88.94
+     - 89.11
+     - 89.52
+     - 88.98
      - deg
      - extracted
    * - Phase margin, unity-feedback reset phase (``pm_reset``)
      - at least 55 deg
-     - 65.25
-     - 67.02
-     - 64.01
+     - 65.23
+     - 66.8
+     - 63.87
      - deg
      - extracted
    * - OTA DC gain (``dc_gain``)
      - at least 60 dB
-     - 68.04
-     - 70.21
-     - 64.05
+     - 88.9
+     - 90.16
+     - 84.5
      - dB
      - extracted
    * - Settling to 0.1% (0.48 mV) of a 480 mV membrane step (``settling``)
      - at most 80 ns
-     - 68.57
-     - 70.41
-     - 71.13
+     - 70.15
+     - 73.11
+     - 71.91
      - ns
      - extracted
    * - Settling to 0.1% of a 480 mV step, for a 10 MHz clock (``settling_10mhz``)
@@ -702,49 +725,49 @@ table above.
      - ss_cold
      - at least -1 LSB, at most 1 LSB
      - 20
-     - -0.4375 (sample 10)
-     - -0.4375
-     - 0.0625
+     - 0.3125 (sample 4)
+     - -0.1875
+     - 0.3125
      - LSB
    * - Firing threshold error after the start-up trim, 20 mismatch samples (``threshold_error``)
      - ff_hot
      - at least -1 LSB, at most 1 LSB
      - 20
-     - -0.8125 (sample 5)
-     - -0.8125
-     - 0.0625
+     - -0.5625 (sample 5)
+     - -0.5625
+     - 0.3125
      - LSB
    * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
      - ss_cold
      - at least -0.5 LSB, at most 0.5 LSB (stretch)
      - 20
-     - -0.4375 (sample 10)
-     - -0.4375
-     - 0.0625
+     - 0.3125 (sample 4)
+     - -0.1875
+     - 0.3125
      - LSB
    * - Firing threshold error after the start-up trim, within half an LSB (``threshold_error_half``)
      - ff_hot
      - at least -0.5 LSB, at most 0.5 LSB (stretch)
      - 20
-     - **-0.8125 miss** (sample 5)
-     - -0.8125
-     - 0.0625
+     - **-0.5625 miss** (sample 5)
+     - -0.5625
+     - 0.3125
      - LSB
    * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
      - ss_cold
      - none, reported (stretch)
      - 20
-     - -16 (sample 9)
-     - -16
-     - 6
+     - 18 (sample 3)
+     - -6
+     - 18
      - mV
    * - Threshold offset before trim, standard deviation of 20 mismatch samples (reported) (``offset_spread``)
      - ff_hot
      - none, reported (stretch)
      - 20
-     - -24 (sample 9)
-     - -24
-     - 0
+     - 16 (sample 3)
+     - -12
+     - 16
      - mV
 
 Membrane noise
@@ -764,39 +787,39 @@ weighted for that run, linearly in every cycle.
      - ff_hot
      - Unit
    * - Carry of X onto Cf, C_X/Cf, simulated (carry)
-     - 0.877
-     - 0.868
-     - 0.896
+     - 0.881
+     - 0.872
+     - 0.901
      - 
    * - Noise that X carries onto the membrane in every cycle, rms (cycle_uv)
-     - 111.4
-     - 106.3
-     - 126.5
+     - 113
+     - 108.6
+     - 127.6
      - uV
    * - Amplifier noise frozen on Caz when the reset opens, as storage leaves it after 16 cycles, rms (caz_sample_uv)
-     - 70.61
-     - 56.67
-     - 90.66
+     - 69.4
+     - 55.25
+     - 89.87
      - uV
    * - The same after 95 cycles, rms (caz_run_uv)
-     - 70.84
-     - 56.88
-     - 90.93
+     - 69.64
+     - 55.46
+     - 90.13
      - uV
    * - Membrane noise 16 cycles after a fire, rms
-     - 1087
-     - 894.4
-     - 1395
+     - 1077
+     - 884.9
+     - 1393
      - uV
    * - Membrane noise 95 cycles after a fire, rms
-     - 6004
-     - 4803
-     - 7841
+     - 5930
+     - 4715
+     - 7817
      - uV
    * - Longest fire-free run whose 3-sigma noise stays within 3 LSB (12 mV)
-     - 62
-     - 78
-     - 47
+     - 63
+     - 80
+     - 48
      - cycles
 
 The project's own rows
@@ -815,6 +838,13 @@ Budgets and timing rows that the design sets itself beside the specification's.
      - ff_hot
      - Unit
      - Netlist
+   * - Cycles of a 100-cycle pattern held 3 LSB below threshold for 93 cycles and then stepped 3 LSB above it that fire otherwise than the ideal weighted sum (``fire_hold``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - schematic
    * - Trim code of the model's search minus that of the transistors (``model_trim_code``)
      - at least 0, at most 0
      - 0
@@ -831,79 +861,79 @@ Budgets and timing rows that the design sets itself beside the specification's.
      - model against schematic
    * - Membrane drift per idle cycle at the reset level, over 16 idle cycles after a fire (``idle_drift``)
      - at least -0.015 LSB, at most 0.015 LSB
-     - -0.001595
-     - 0.00485
-     - -0.00279
+     - 0.004239
+     - 0.01143
+     - 0.005356
      - LSB
      - schematic
    * - Largest difference of the reset levels of two parts with different histories over the ten resets that follow (``reset_memory``)
      - at most 0.1 LSB
-     - 0.002425
-     - 0.006075
-     - 0.00065
+     - 0.00895
+     - 0.01305
+     - 0.0067
      - LSB
      - schematic
    * - Amplifier noise frozen on Caz when the reset opens, rms (estimate from .noise) (``noise_reset_sample``)
      - at most 100 uV
-     - 70.61
-     - 56.67
-     - 90.66
+     - 69.4
+     - 55.25
+     - 89.87
      - uV
      - extracted
    * - Membrane noise after 16 cycles with the reset sample added linearly, rms (estimate from .noise) (``noise_16_budget``)
      - at most 1400 uV
-     - 1087
-     - 894.4
-     - 1395
+     - 1077
+     - 884.9
+     - 1393
      - uV
      - extracted
    * - Amplifier noise frozen on Caz, as offset storage leaves it after 95 cycles, rms (estimate from .noise, reported) (``noise_reset_sample_run``)
      - none, reported (stretch)
-     - 70.84
-     - 56.88
-     - 90.93
+     - 69.64
+     - 55.46
+     - 90.13
      - uV
      - extracted
    * - Carry of X onto Cf (C_X/Cf) with the wiring and switches on X, from an AC run (reported) (``noise_carry``)
      - none, reported (stretch)
-     - 0.8774
-     - 0.8679
-     - 0.8964
+     - 0.8808
+     - 0.8721
+     - 0.9014
      - 
      - extracted
    * - Membrane noise after the 95-cycle fire-free run of the 100-cycle pattern, rms (estimate from .noise, reported) (``noise_run``)
      - none, reported (stretch)
-     - 6004
-     - 4803
-     - 7841
+     - 5930
+     - 4715
+     - 7817
      - uV
      - extracted
    * - Supply power at 5 MHz at every corner (reported) (``power_corners``)
      - none, reported (stretch)
-     - 0.9877
-     - 0.9087
+     - 0.9873
+     - 0.9075
      - 1.078
      - mW
      - schematic
    * - Current out of the vreset source at 5 MHz over ten cycles of the input pattern (reported) (``power_vreset``)
      - none, reported (stretch)
-     - 5.282
-     - 5.696
-     - 4.914
+     - 5.004
+     - 5.432
+     - 4.597
      - uA
      - schematic
    * - Current out of the vth source at 5 MHz over ten cycles of the input pattern (reported) (``power_vth``)
      - none, reported (stretch)
-     - -0.0001189
-     - 0.002743
-     - -0.0001214
+     - -0.0001173
+     - 0.002745
+     - -0.0001219
      - uA
      - schematic
    * - Worst packet of one weight bit in either sign against its 1, 2, 4 or 8 LSB (``packet_bit_error``)
      - at most 0.25 LSB
-     - 0.03828
-     - 0.03864
-     - 0.04327
+     - 0.006896
+     - 0.01328
+     - 0.006371
      - LSB
      - schematic
    * - Comparator decision time for 1 mV past its trip point, before phi1r may start the reset (``comparator_decide``)
@@ -1024,22 +1054,21 @@ Plots
    Membrane during the 100-cycle pattern at tt against the ideal weighted sum,
    with the fires as red lines. Drawn by rioneuron.pattern_check, the plot
    script of ``make pattern``, from the pattern bench at tt of
-   ``bash .ci/run`` on a clean clone of commit 5224020, with ota_core and
+   ``bash .ci/run`` on a clean clone of commit ec42a72, with ota_core and
    the charge core extracted and the comparator and phase generator from
    their schematics.
 
 .. figure:: ota_core_layout.png
    :width: 50%
 
-   ota_core (bias and amplifier) as drawn, 125.2 x 270.3 um, rendered by
-   ``make layout-png`` from layout/ota_core.tcl, unchanged since commit
-   817b507.
+   ota_core (bias and amplifier) as drawn, 160.8 x 303.7 um, rendered by
+   ``make layout-png`` from layout/ota_core.tcl as of commit 65e7253.
 
 .. figure:: charge_core_layout.png
    :width: 100%
 
    charge_core as drawn, 626.7 x 159.8 um, rendered by ``make layout-png``
-   from layout/charge_core.tcl as of commit e4de2f5. The MIM arrays sit
+   from layout/charge_core.tcl as of commit 6d70074. The MIM arrays sit
    at the upper left: Caz, then the unit array of the eight synapses and Cf
    (five Cf columns on each side of the eight synapse columns, one dummy
    ring), then the trim DAC's half units. The switch and latch cells of the
@@ -1053,12 +1082,12 @@ Every binding row is met in the run of the results. Two stretch rows stand in
 the project's pending list, and one limitation of the extraction tool:
 
 - settling_10mhz (40 ns for a 10 MHz clock) is not measured, because the
-  10 MHz mode is not built yet. At 5 MHz the settling is 68.6 to 71.1 ns with
+  10 MHz mode is not built yet. At 5 MHz the settling is 70.1 to 73.1 ns with
   both drawn cells extracted, and the mode needs about twice the
   integrate-phase bandwidth.
-- threshold_error_half (0.5 LSB): 39 of the 40 mismatch samples are within,
-  and ff_hot sample 5 is at -0.8125 LSB, while the binding row at 1 LSB is
-  met.
+- threshold_error_half (0.5 LSB): 38 of the 40 mismatch samples are within,
+  and ff_hot samples 5 and 17 are at -0.5625 LSB, while the binding row at
+  1 LSB is met.
 - mim_plate_to_plate: Magic's extraction adds about 0.4 fF between the plates
   of every 2 um MIM unit, which the kit's model already holds (Design notes,
   Plate-to-plate capacitance of the MIM units). Every ratioed unit carries the
@@ -1066,9 +1095,10 @@ the project's pending list, and one limitation of the extraction tool:
 
 The drawn charge core has parasitic rows of its own on its extracted layout
 (signoff/charge_core.toml, tabled in doc/parasitics.rst by ``make
-parasitics``), and each of its bounded rows is met: wiring on X is 6.7% of
-the synapse capacitance at tt and 8.2% at ff_hot against 10%, and Cf is
-150.02 to 150.03 synapse units against 150 within 0.1%.
+parasitics``), and each of its bounded rows is met: wiring on X is 5.5% of
+the synapse capacitance at ss_cold and 8.3% at ff_hot against 10%, Cf is
+150.012 to 150.018 synapse units against 150 within 0.1%, and the wiring
+between N and vmem is 0.0019 fF against 0.05 fF.
 
 The fire-free run of the 100-cycle pattern is longer than the run whose
 3-sigma noise fits the pattern's margin (section Membrane noise and the

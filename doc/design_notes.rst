@@ -240,6 +240,92 @@ Reset levels that seemed to remember a history
    per start-up and a change to the controller, its model and the logic and
    trim benches.
 
+Leak of 690 ppm a cycle, and a fire missed after a long run near threshold
+   The membrane leaks toward the reset level by a fixed fraction of its
+   height in every cycle. X samples vreset in phase 1 and joins S in phase
+   2, so it carries C_X (vreset - V_S) onto Cf each cycle, and S follows the
+   membrane by two paths once the reset opens: the amplifier's finite gain
+   moves N by dV/A, and any capacitance from N to vmem puts C(N, vmem) dV
+   onto N, which Caz turns into a shift of S. On the extracted core the model
+   bench fitted a leak of 547, 460 and 711 ppm a cycle at tt, ss_cold and
+   ff_hot (``bash .ci/run`` on commit 5224020), against 241, 190 and 344 ppm
+   with the charge core's schematic. The main pattern never has to beat it at
+   the 3 LSB margin, because its 95-cycle run wanders between 19 and 61 LSB
+   and ends 19 LSB above threshold. The pattern_hold bench holds the membrane
+   3 LSB below threshold for 93 cycles and then steps it 3 LSB above. It
+   missed that fire and fired two cycles late at tt and ff_hot (fire_errors
+   2), and fired right at ss_cold with 0.68 LSB to spare (``signoff sim -j 1
+   signoff/rioneuron.toml pattern_hold --corner C`` on commit f1e1256).
+
+   A scratch leak deck split it: the analog part without its controller
+   (benches/core_fixture.spice), five idle cycles at the reset level, a
+   +60 LSB step and 13 idle cycles, run through ``signoff sim`` from a
+   scratch configuration at ff_hot. As extracted it leaked 688 ppm a cycle,
+   and with both drawn cells from their schematics 285 ppm. A DC sweep of
+   ota_core's schematic alone gave 69.2, 74.0 and 72.3 dB at ff_hot, ss_cold
+   and tt with the output at 0.85 V, so the carry over the gain (0.88/A)
+   accounts for the schematic's figure, and C(N, vmem) of 1.19 fF against
+   Caz's 3.15 pF for most of the rest. Both were mended, the coupling in the
+   layout (note "Coupling of 1.19 fF from N to vmem" under Parasitics of the
+   drawn charge core) and the gain as follows. At the operating point (ff_hot,
+   out at 0.85 V) n1 saw 51 uS, of which 47 uS was the short input pair's
+   output conductance. Each figure below is from the schematic.
+
+   Attempt 1, a longer pair. At 360/0.5 um the gain rose to 81.8 dB at
+   ff_hot, but the kit's pfet threshold at 0.5 um raised the pair's vsg by
+   0.1 V and left the tail 36 mV below saturation at ss_cold, and pm_reset
+   fell from 65.8 to 58.8 degrees at ff_hot (loop bench). Narrower pairs at
+   0.5 um (160 to 240 um) kept 61.7 to 63.9 degrees but left the tail 52 to
+   65 mV below saturation. Not kept.
+
+   Attempt 2, cascodes on both pair drains with their gates on vss. 87.8 dB,
+   but d1 sits at 0.85 to 0.91 V, one degenerated NMOS diode up, so the
+   cascode on d1 was in triode at ff_hot, and its low pole took pm_reset to
+   55.4 degrees. Not kept.
+
+   Attempt 3, kept. A cascode on XM2's side alone (XMk2, 60/0.35 um, gate on
+   vss, body on tail). d1 is a diode node whose resistance the pair does not
+   set, so it needs none. The gain is 89.6, 94.1 and 92.8 dB at ff_hot,
+   ss_cold and tt at 0.85 V, XMk2 keeps 0.2 V or more above saturation at
+   every corner and output level, and the tail keeps 53 mV at ss_cold
+   (66 mV before). The systematic offset moved from -5 to -11 mV to +5 to
+   +8 mV, which the trim takes out. Removing n1's loss raised the reset
+   sample on Caz by 2% at ff_hot, and sixteen_uv rose from 1413 to 1441 uV
+   against the 1400 uV row, which the extracted core had met by 0.3%. The
+   filters of the sink, return and tail lines sit far above what Caz removes,
+   so the reset samples each filter's whole kT/C. Doubling those three
+   capacitors gave 1420 uV, and with Cc 7% larger as well (two plates of
+   30 x 28 um in place of one 40 um plate) 1405 uV, with settling 1.3 and
+   2.7 ns longer than before the cascode at ff_hot and ss_cold (settle
+   bench). Plates of 30 x 28.7 um would have given 1398 uV at 3.1 and 4.6 ns.
+
+   With the amplifier from its schematic and the charge core as first drawn,
+   the leak deck gave 376 ppm a cycle at ff_hot, and the hold pattern fired
+   right with 1.40 and 1.58 LSB to spare at tt and ff_hot. With the shielded
+   N switch as well it gave -7 ppm, the drift at 60 LSB within 0.002 LSB a
+   cycle of the drift at the reset level, and the hold pattern fired right
+   with 2.81, 2.57 and 2.20 LSB to spare at tt, ss_cold and ff_hot. With
+   both cells extracted (``bash .ci/run`` on commit ec42a72) the model bench
+   fits 27, 34 and 18 ppm at tt, ss_cold and ff_hot, and the hold pattern
+   fires right with 2.80, 2.64 and 1.86 LSB to spare and a largest membrane
+   error of 0.35, 0.03 and 0.57 LSB.
+
+   With the leak gone a slower effect shows at ff_hot. Over 60 idle cycles
+   after a reset the membrane's change a cycle rose from -0.003 to
+   +0.011 LSB, while S rose by 1.1 uV a cycle with N held by the loop (a
+   scratch deck of the analog part as the leak deck, with 60 idle cycles,
+   both cells extracted, ff_hot). About 18 fA leaves N through the junctions
+   of XMsn and XMdummy, which carry 8.7 um2 of diffusion on N (5.1 um2
+   before their contacts were spaced for the shield). Caz then holds a
+   little less charge in every cycle, S rises, and X carries the rise onto
+   Cf, so the membrane gains about 2.4e-4 LSB times the square of the cycles
+   since the last reset, 1.1 LSB after 95 cycles. At tt S rose by 0.12 uV a
+   cycle, a tenth of that. A reset clears it. The main pattern, whose run is
+   95 cycles long, ends 1.6 LSB above the ideal sum at ff_hot and keeps
+   1.36 LSB from threshold at its closest compare, and the model, which has
+   no such term, stays within 1.17 LSB of the transistors there (``bash
+   .ci/run`` on commit ec42a72). No change was made for it.
+
 Synapse and trim DAC
 --------------------
 
@@ -337,8 +423,8 @@ Layout of the integrator amplifier
 ----------------------------------
 
 ota_core is drawn by layout/ota_core.tcl (``make layout``) and measures
-125.2 x 270.3 um. Tables at the top of the script list the transistors, the
-poly resistors, the MIM capacitor and the strips, bottom to top. A strip is
+160.8 x 303.7 um. Tables at the top of the script list the transistors, the
+poly resistors, the MIM capacitors and the strips, bottom to top. A strip is
 one row of fingers or resistor units, drawn by one or more calls of the kit's
 generators, each call with its own guard ring. The script wires every finger
 and resistor end to its net by straight metal2 tracks and one metal3 spine
@@ -347,7 +433,10 @@ the joints of a resistor drawn in units, get a local track and no spine.
 
 Matching is drawn as follows. The input pair is a cross-quad of 15 um
 fingers (AABBBBAA in runs of six, two rows) with dummies at both ends of each
-row. Devices with a common source share one call and take their fingers in
+row. XM2's cascode XMk2 has a strip of its own (twelve 5 um fingers at
+L = 0.35 um) directly above the pair's two rows, with its body on tail like
+the pair, so p2 stays on the pair's tracks, a short spine and one track in
+the new strip, away from n1's spine. Devices with a common source share one call and take their fingers in
 pairs: XM7 with its replica XMb11 (20 um fingers), the mirror family XMb3, XMb4, XMb5 and the tail XM5 (10 um),
 and XMb1, XMb2 and XMb12 (5 um). Devices with different sources cannot share
 diffusion, so their calls sit side by side in one strip: XM3 and XM4 as
@@ -356,21 +445,31 @@ ABBA in 10 um fingers, the Ahuja sink between its replicas XMb6 and XMb9
 (4.8 um). The nine 1 um resistor units of the sink and its replicas lie in
 one row, interleaved with XRsink in the middle, and XR3 and XR4 lie side by
 side. The filter resistors are drawn as 15 um units in series (two for
-XRn, XRr, XRc and XRt, three for XRb7), and XRo as one 8 um unit.
+XRn, XRr, XRc and XRt, three for XRb7), and XRo as one 8 um unit. XCn, XCr
+and XCt take two 20 um fingers each, XCr and XCt in strips of their own so
+that no capacitor strip grows wider than XCn's. Cc is two 30 x 28 um MIM
+capacitors side by side at the bottom right, within the generator's 30 um.
+Each of Cc's nets has one metal4 track above the pair of plates for the top
+plates and one below for the bottom plates, so a plate drawn the wrong way
+round still lands on its own nets and LVS reports it, where joining the two
+top plates directly would have shorted xc to out.
 
 The estimated wire loads are gone from the schematic and every bench
 simulates the extracted netlist. Most of its wiring capacitance is in long
 spines and lies on the supplies and bias lines. On the signal nodes the
 largest terms of the first drawing were 142 fF from xc to out along Cc's
 wiring (4% of Cc), 61 and 55 fF from tail to n1 and d1, and 15 fF from n1
-to xc. The extracted netlist has one transistor a finger, so the finger
+to xc. With XMk2 drawn, the 62 fF of XM2's drain fingers to tail loads p2
+instead of n1 (0.8 fF from n1 to tail), p2 has 9 fF to n1, mostly inside
+XMk2, and xc has 153 fF to out along the two plates. The extracted netlist has one transistor a finger, so the finger
 count sets the simulation time of every whole-neuron bench. The pair was
 first drawn in 6.25 um fingers and XM7 in 10 um ones, 283 transistors in
 all, and a whole ``bash .ci/run`` took 33.5 minutes on 8 cores. Fingers of
 15 um for the pair (which is 360 um wide, for whole fingers) and 20 um for
-XM7 and XMb11 give 197 transistors. The figures below are from the
-extracted core and from the schematic without wire loads
-(``--schematic``).
+XM7 and XMb11 give 197 transistors, 212 with XMk2, and the merged
+extraction that the neuron's benches simulate holds 27 devices. The figures
+below are from the extracted core and from its schematic without wire loads,
+both with the charge core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -381,39 +480,41 @@ extracted core and from the schematic without wire loads
      - Schematic
    * - DC gain (ota_dc, gain_db)
      - ff_hot
-     - 64.0 dB
-     - 64.2 dB
+     - 84.5 dB
+     - 85.4 dB
    * - Reset phase margin (loop, pm_reset_deg)
      - ss_cold
-     - 67.6 deg
-     - 68.3 deg
+     - 66.8 deg
+     - 67.4 deg
    * - Reset phase margin (loop, pm_reset_deg)
      - ff_hot
-     - 65.2 deg
-     - 65.9 deg
+     - 63.9 deg
+     - 64.5 deg
    * - Reset sample on Caz (noise, caz_sample_uv)
      - ff_hot
-     - 92.1 uV
-     - 93.8 uV
+     - 89.9 uV
+     - 91.3 uV
    * - Settling (settle, settle_ns)
      - ss_cold
-     - 66.0 ns
-     - 65.0 ns
+     - 73.1 ns
+     - 72.5 ns
 
-Each extracted figure is from ``signoff sim signoff/rioneuron.toml BENCH
---corner C``. The DC gain row of ``signoff run signoff/ota_core.toml`` gives
-68.0, 70.2 and 64.0 dB at tt, ss_cold and ff_hot (``bash .ci/run`` on commit
-76e1b3b). The 16-cycle noise estimate is 1.26 mV at ff_hot (noise bench)
-against 1.4 mV.
+The extracted figures are from ``bash .ci/run`` on commit ec42a72, and the
+schematic ones from ``signoff sim`` of the same benches with a scratch copy of
+the neuron's configuration that takes ota_core from its schematic. The DC gain
+row of ``signoff run signoff/ota_core.toml`` gives 88.9, 90.8 and 84.5 dB at
+tt, ss_cold and ff_hot in the same CI run. The 16-cycle noise estimate is
+1.39 mV at ff_hot (noise bench) against 1.4 mV.
 
 .. figure:: ota_core_layout.png
    :width: 60%
 
-   ota_core as drawn (125.2 x 270.3 um), rendered by ``make layout-png``.
-   From the bottom: the output stage, the cascode, the Ahuja sink and its
-   resistor units, the mirror load, the cross-quad input pair, the Ahuja
-   return, the current mirrors, then the filter resistors and the four MOS
-   filter capacitors. Cc is on the right and the spines are on the left.
+   ota_core as drawn (160.8 x 303.7 um), rendered by ``make layout-png``.
+   From the bottom: the output stage, the Ahuja cascode, the Ahuja sink and
+   its resistor units, the mirror load, the cross-quad input pair, XM2's
+   cascode, the Ahuja return, the current mirrors, then the filter resistors
+   and the MOS filter capacitors. Cc's two plates are at the bottom right and
+   the spines are on the left.
 
 The notes below are failures met while the layout was drawn, in the order
 they were found.
@@ -472,6 +573,13 @@ Filter resistors drawn in units
    same amount and xc sits about 20 mV higher on the extracted core. Every
    unit of a matched group is drawn alike, so the sink and mirror ratios
    hold. The extracted figures above include this.
+
+Gate pads of XM2's cascode below metal1's minimum area
+   At L = 0.35 um the kit's generator draws a gate pad at both ends of every
+   finger, and each pad alone is below metal1's minimum area, which gave 12
+   KLayout and 36 Magic DRC errors on XMk2. Fingers from 0.26 to 0.5 um long
+   now have their gates wired at both ends. XMk2 is the only device in that
+   range.
 
 Parasitics of the drawn charge core
 -----------------------------------
@@ -699,6 +807,40 @@ Idle drift on the extracted core
    extracted core. Shorter gate spines in the network cell would bring the
    two closer together, and that has not been tried.
 
+Coupling of 1.19 fF from N to vmem
+   Once the reset opens, N floats, and any capacitance between N and vmem
+   puts C(N, vmem)/Caz of every membrane step onto S, which X carries onto
+   Cf in every cycle as a leak (see the note on the leak under Integrator).
+   The extracted core had 1.19 fF, about half of the membrane's leak of
+   690 ppm a cycle at ff_hot. The network cell extracted alone with Magic
+   held 1.18 fF of it. 0.83 fF was XMsn itself, whose drain and source
+   contact stripes sat 0.27 um apart over its 5 um width (0.33 fF in li1,
+   about 0.5 fF in the metal1 on them), so even without metal1 the device
+   alone was over budget. The other 0.36 fF was wiring: the n and vmem stubs
+   ran side by side under the device, the n stub crossed the vmem track and
+   the vmem spine crossed the n track. Moving the contacts apart without a
+   shield left 0.32 fF, because Magic couples an edge only to the nearest
+   facing edge, and a grounded line between them blocks it.
+
+   XMsn is now drawn with its contacts 0.35 um from the gate and a grounded
+   li1 and metal1 line over the gate between them, tied to its guard ring,
+   and it is flipped so that vmem faces the spines. vmem leaves upwards to
+   its own track above the strip, and its spine starts there, so nothing on
+   vmem comes near n's stubs, track or spine. With XMsn shielded alone the
+   idle drift moved from -0.0016 to -0.0130 LSB a cycle at tt and from
+   +0.0049 to -0.0032 at ss_cold (accumulate bench), because the shield had
+   taken 0.072 fF of gn's coupling off N, and that coupling sets part of the
+   charge the reset leaves on N. XMdummy is drawn the same way, which takes
+   0.078 fF of gd's coupling off N and restores the balance. C(N, vmem) is
+   now 0.0019 fF (parasitics bench, row n_vmem_coupling at 0.05 fF), no
+   other charge_core row is worse, and charge_packet_error fell from 0.0075,
+   0.0070 and 0.0082 LSB to 0.0026, 0.0026 and 0.0053 LSB at tt, ss_cold
+   and ff_hot. With the amplifier as it was then, the accumulate bench gave
+   an idle drift of -0.0032, +0.0044 and -0.0043 LSB a cycle and
+   accumulate16 of -0.31, -0.21 and -0.45 LSB. Any later redraw of XMsn
+   needs the dummy redrawn alike, because the drift rests on gn's and gd's
+   couplings onto N matching.
+
 Figures not met yet
 -------------------
 
@@ -709,7 +851,10 @@ Threshold error within half an LSB (stretch)
    +0.0625 LSB over the 20 samples at ss_cold and -0.8125 to +0.0625 LSB at
    ff_hot, where sample 5 alone lies outside 0.5 LSB (``bash .ci/run`` on
    commit 81f6060). The row at 1 LSB is met. On the schematic charge core
-   the worst sample had been ss_cold sample 1 at -0.5625 LSB.
+   the worst sample had been ss_cold sample 1 at -0.5625 LSB. With XM2's
+   cascode and the shielded N switch the bench gives -0.1875 to
+   +0.3125 LSB at ss_cold and -0.5625 to +0.3125 LSB at ff_hot, where
+   samples 5 and 17 lie outside (``bash .ci/run`` on commit ec42a72).
 
    Attempt 1, on the first drawing of the charge core with XMx1 at 4 um
    (``signoff sim -j 1 signoff/rioneuron.toml trim --corner C``, 20 samples
@@ -725,10 +870,12 @@ Settling within 40 ns (stretch)
    ff_hot for the 480 mV step on the extracted ota_core (``bash .ci/run`` on
    commit 76e1b3b), which meets the 80 ns row but not the 40 ns stretch.
    With the charge core extracted as well, its loads give 68.6, 70.4 and
-   71.1 ns (``bash .ci/run`` on commit 81f6060). The
-   integrate loop crosses unity at 17.9 to 18.8 MHz, a time constant near
-   8.7 ns, and the slew rate is 32 V/us at ss_cold. The larger Cc that the
-   reset sample needs took the first cut's 54 to 60 ns to these figures.
+   71.1 ns (``bash .ci/run`` on commit 81f6060). With XM2's cascode and Cc
+   at 3.4 pF they are 70.1, 73.1 and 71.9 ns, the integrate loop crosses
+   unity at 15.9 to 16.8 MHz, a time constant near 9.7 ns, and the slew rate
+   is 31 V/us at ss_cold (``bash .ci/run`` on commit ec42a72). The larger
+   Cc that the reset sample needs took the first cut's 54 to 60 ns to these
+   figures.
    The stretch needs about twice the integrate bandwidth, which at the same
    Cc means twice the first-stage current and a second pole twice as far
    out. No attempt has been made yet.

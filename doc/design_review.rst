@@ -404,8 +404,9 @@ and the documents.
        13.7 fF, and the layout script has grown a general placer and router.
      - medium
      - All repaired when ota_core is redrawn with the fast copies.
-     - Not built yet. ota_core's drc, lvs and gain row stay as they are until
-       the redraw.
+     - Cc is drawn as two 30 x 28 um plates within the limit. The rest is
+       not built yet, and ota_core's drc, lvs and gain row stand until the
+       redraw.
    * - Z6
      - The datasheet put the flow's slack under tt, marked the model row as
        the model's alone, named the run of an older commit, and did not say
@@ -428,3 +429,10 @@ and the documents.
      - Power reported at every corner with the currents of vreset and vth.
        The row stays at tt.
      - power bench (supply_ma, vreset_ua, vth_ua)
+   * - Z9
+     - S2's run ended 19 LSB above threshold. Held 3 LSB below for 93
+       cycles, it leaked 4 LSB (finite gain, 1.19 fF N to vmem) and missed
+       the fire.
+     - high
+     - XM2 cascoded, vmem shielded from N.
+     - pattern_hold bench (fire_hold)

@@ -29,6 +29,11 @@ The figures are defined as follows.
    * - Data line onto X, S or N
      - the largest capacitance from a spike, weight, sign, mask, trim, cal or
        reset port to that node
+   * - N to vmem
+     - C(N, vmem). Once the reset opens, a membrane step dV puts
+       C(N, vmem) dV onto N, which Caz turns into a shift of S, and X carries
+       that shift onto Cf in every cycle, so the membrane leaks toward the
+       reset level by about 0.88 C(N, vmem) / Caz of its height a cycle
    * - Wiring on X
      - every capacitance on X except the synapse units' model values and lone
        figures, against the 120 synapse units' model value
@@ -92,12 +97,14 @@ The phase lines and the data ports meet their budgets. phi1 and phi2 reach X
 through no extracted capacitance at all, and the largest data coupling is
 the reset port at 0.04 fF onto N. The integrator's own switch gates are not
 data lines and are left out of those rows, but they are the largest lines
-onto each node: gd (the dummy on N) with 0.126 fF onto N, gx1 with 0.103 fF
-onto X and gs with 0.094 fF onto S.
+onto each node: gx1 with 0.105 fF onto X, gs with 0.094 fF onto S, and the
+reset chain's resetb and gd (the dummy on N) with 0.063 and 0.048 fF onto N.
 
 Every row is met. Wiring on X is 74.4 fF, which is 6.7% of the synapse units
-at tt and 8.2% at ff_hot, where the MIM is smallest. Cf is within 0.03 units
-of 150 at every corner. The spread of a bit over the synapses (0.006 fF) comes
+at tt and 8.3% at ff_hot, where the MIM is smallest. Cf is within 0.02 units
+of 150 at every corner. N and vmem meet only through 0.002 fF, because the
+N switch is drawn with a grounded line between its drain and source contacts
+and vmem leaves it on the far side from every N wire. The spread of a bit over the synapses (0.006 fF) comes
 from synapses 0 and 7, which have a Cf column on one side. The fringe from its
 top plates reaches their bottom plates as S instead of X, which carries the
 same charge while a packet moves but is not counted in these figures. How
