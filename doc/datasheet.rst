@@ -284,8 +284,10 @@ Each trim code moves the reset level by (code - 32) x 2 mV, from -64 to +62
 mV. The DAC's binary capacitors are units of Cu/2 on S, whose bottom plates
 sit at one level during a reset and step once when it ends. The kit's MIM
 model adds an edge term, so the half unit is sized on the kit's formula
-(1.37 um square) to stay within 3.8% of Cu/2 over the capacitor corners, which
-keeps the step within 5% of 2 mV. A 1 mV half step is added in operation only,
+(1.37 um square) to stay within 3.8% of Cu/2 over the capacitor corners. The
+mean step is 2.00 to 2.11 mV a code (model bench, from resets at codes 24 and
+40, at tt, ss_cold and ff_hot), and single steps differ from it: the step from
+code 31 to code 32 is the smallest, more than 5% short of 2 mV. A 1 mV half step is added in operation only,
 so the search's residue of up to one step on one side becomes plus or minus
 half a step. The offset before trim that the search cancels is reported with
 the results, over 20 mismatch samples at ss_cold and at ff_hot.

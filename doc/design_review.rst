@@ -73,8 +73,8 @@ every corner yet, signoff/pending says so.
        half-size MIM unit is 7% large, so the worst threshold error is 5.3 mV
        against 4 mV.
      - medium
-     - Trim unit sized on the kit's capacitor formula to within 5% of 2 mV,
-       and a 1 mV half step added in operation only.
+     - Trim half unit sized on the kit's capacitor formula to within 3.8% of
+       Cu/2, and a 1 mV half step added in operation only.
      - trim bench (threshold_error over 20 samples)
    * - R8
      - Ic sized only to slew Cc leaves the Ahuja pole pair underdamped, and in
