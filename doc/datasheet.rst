@@ -105,7 +105,9 @@ Ports
      - CMOS, active low
      - Reset of the controller, asserted at once and released through two
        flops on clk. Its release starts the calibration, and a new pulse of
-       any width repeats it.
+       any width repeats it. Hold it low while the supply comes up or dips,
+       and release it no sooner than 1 us after vdd is back at its level
+       (section Calibration).
    * - ibias
      - input
      - 10 uA
@@ -268,6 +270,23 @@ at the next edge and sets the six bits MSB first. A code set at a rising edge is
 reset, compared at the next strobe and registered at the edge after, so each
 trial code is held for two cycles and judged on the second. A decision above
 the reference clears the trial bit. Six bits take 12 cycles.
+
+After the supply comes up, at power-up or after any dip, the integrator
+takes about seven cycles (1.4 us) to come back to its reset level, and a
+search begun sooner judges its first trials on that recovery. rst_n must
+therefore be held low until the supply is at its level and released no sooner
+than 1 us after that. The first trial is then compared at least 1.4 us after
+the supply is up, when the reset level is within about 1 mV (half a trim step)
+of its settled value at ss_cold. With the supply ramped from 0 V in 20 ns and
+rst_n released 1 us later, the threshold error is -0.19 to +0.19 LSB at
+ss_cold and -0.56 to +0.31 LSB at ff_hot over 20 mismatch samples, and
++0.19 LSB on the nominal part at both corners after a 400 ns power-down and
+return (``signoff sim`` of the trim_power and trim_return benches, both drawn
+cells extracted; the rows threshold_error_power_up and threshold_error_return
+hold the nominal part). Released 130 ns after the
+supply is up, the nominal part at ss_cold ends on code 32 against 29 and fires
+1.69 LSB early (Design notes, Search begun while the integrator recovers from
+the supply ramp).
 
 The hand-over takes one more cycle. At the edge E of the last decision the
 controller sets the final code and clears cal, which switches the reference to
@@ -521,7 +540,10 @@ fingers merged) and the extracted charge core, with the comparator and the
 phase generator from their schematics. The model's membrane stayed within
 1.17 LSB of the transistors' at every compare instant (0.22, 0.26 and 1.17 LSB
 at tt, ss_cold and ff_hot), the model's search found the same trim code as
-the transistors' at each corner, and no fire differed.
+the transistors' at each corner, and no fire differed. The start-up rows
+threshold_error_power_up and threshold_error_return and their fault came
+after that run and are not in these tables; section Calibration gives their
+figures.
 
 .. generated datasheet results: start
 

@@ -995,6 +995,53 @@ A short rst_n pulse that left the first trial unreset
    hold slack went from 0.21 to 0.09 ns on the new flop-to-flop path, 0.20 ns
    with the flow's hold margin raised to 0.2 ns (``make flow``).
 
+Search begun while the integrator recovers from the supply ramp
+   Every bench started with the supply at its level from the operating
+   point, and the datasheet named no wait between the supply and the
+   release of rst_n. The trim_power and trim_return benches ramp the supply
+   from 0 V in 20 ns, and trim_return then takes it down for 400 ns and back,
+   with ibias, vreset and vth on sources of their own. Released 130 ns after
+   the supply is up, the nominal part at ss_cold ended its search on code 32
+   against the 29 of a steady supply, both at power-up and after the return,
+   and fired at +1.69 LSB against 1; at ff_hot it ended on code 31 at
+   power-up (+0.19 LSB) and on 32 after the return (+0.44 LSB), against 31
+   (``signoff sim`` of both benches from a scratch configuration with the
+   wait as a variable, both drawn cells extracted). Over mismatch samples 1
+   to 15 at ss_cold at power-up, sample 15, whose search ends on code 35
+   with a 1 us wait, ended on code 31 at -2.06 LSB, sample 12 (code 34) on
+   31 at -1.56 LSB, and the other 13 within 1 LSB.
+
+   The MSB trial is compared 0.68 us after the supply is up with a 130 ns
+   wait. A scratch deck of the return bench's analog part held in reset
+   after the ramp read the membrane at each compare instant against its
+   settled level: at ss_cold -46.6 mV at 0.68 us, +7.2 mV at 0.88 us,
+   +2.5 mV at 1.08 us, +1.3 mV at 1.28 us and +0.7 mV at 1.48 us, and at
+   ff_hot +10.0 mV at 0.68 us and within 0.8 mV from 0.88 us on. The
+   integrator comes back to its level over about seven cycles, because S
+   recovers by about half of what is left in each reset. So the search
+   judged its MSB on the recovery, which any part whose code lies within the
+   error of 32 follows to the wrong side.
+
+   The first trial is compared 0.4 to 0.6 us after the release, as the release
+   waits for the next edge and two flops. The datasheet now asks for rst_n to
+   be released at least 1 us after the supply reaches its level, at power-up
+   and after any dip, which puts the first trial 1.4 us or more after the
+   supply is up, where the membrane is within about 1 mV (half a trim step) of
+   its level at ss_cold. A 530 ns wait also ended on code 29 on the nominal
+   part at ss_cold, judging its first trial at 1.08 us (+2.5 mV), but with the
+   clock in another phase it judges it from 0.93 us on, where the recovery is
+   up to about 6 mV, three trim steps. With the 1 us wait the nominal part
+   ends on code 29 at ss_cold and 31 at ff_hot at power-up and after the
+   return, at +0.19 LSB each, and over 20 mismatch samples at power-up the
+   threshold error is -0.19 to +0.19 LSB at ss_cold (codes 23 to 35) and -0.56
+   to +0.31 LSB at ff_hot (codes 24 to 38), against -0.19 to +0.31 and -0.56
+   to +0.31 LSB with a steady supply (trim bench, ``bash .ci/run`` on commit
+   ec42a72). The rows threshold_error_power_up and threshold_error_return hold
+   it on the nominal part at ss_cold and ff_hot, and the fault
+   rst_n_released_early puts the wait back to 130 ns. The mismatch samples
+   stay out of CI, at about three hours of bench time for 20 samples at two
+   corners.
+
 Model parameters that were never loaded
    The model read its parameter names into a string and matched them in a
    case statement. Icarus compares a string in a case as a zero-width

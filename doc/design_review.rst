@@ -436,3 +436,11 @@ and the documents.
      - high
      - XM2 cascoded, vmem shielded from N.
      - pattern_hold bench (fire_hold)
+   * - Z10
+     - Every bench started with the supply up. Released 130 ns after a supply
+       ramp, rst_n starts a search judged on the integrator's recovery: code
+       32 against 29 at ss_cold, +1.69 LSB.
+     - high
+     - The datasheet asks for rst_n 1 us or more after the supply is up.
+     - trim_power and trim_return benches (threshold_error_power_up,
+       threshold_error_return); fault rst_n_released_early

@@ -9,8 +9,16 @@ stop for the next cycle and the membrane holds theta for the next decision,
 moved only by one cycle's drift and leak (about 0.02 LSB). A fire resets it and
 the spikes return. The error is the trip level of vth minus theta in LSB, so a
 positive error fires early.
+
+With --supply ramp the supply rises from 0 V at the start of the run and rst_n
+is released --wait seconds after it reaches its level. With --supply return the
+neuron first starts so, then rst_n falls, the supply goes down to 0 V, stays off
+and comes back, rst_n is released --wait seconds later, and the threshold is
+read after that second search. In both, ibias, vreset and vth come from sources
+of their own that stay on while the neuron's supply is off.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -55,17 +63,45 @@ def flatten(path, skip, seen=None):
     return lines
 
 
-def sources(vdd):
-    first = timing.ready_edge()
+def supply_plan(supply, wait):
+    """The supply's and rst_n's corners (time, level as a fraction of vdd), and the
+    edge at which ready rises for the search that the threshold is read after."""
     edge = timing.EDGE
+    if supply == "steady":
+        rst = [(0, 1), (timing.RST_FALL, 1), (timing.RST_FALL + edge, 0),
+               (timing.RST_RELEASE, 0), (timing.RST_RELEASE + edge, 1)]
+        return None, rst, timing.ready_edge()
+    up = timing.SUPPLY_START + timing.SUPPLY_RAMP
+    release = up + wait
+    power = [(0, 0), (timing.SUPPLY_START, 0), (up, 1)]
+    rst = [(0, 0), (release, 0), (release + edge, 1)]
+    if supply == "ramp":
+        return power, rst, timing.ready_edge(release)
+    # rst_n falls half a cycle after the first search's ready, and the supply
+    # follows 20 ns later
+    down = timing.edge(timing.ready_edge(release)) + timing.PERIOD / 2
+    fall = down + 20e-9
+    back = fall + timing.SUPPLY_RAMP + timing.SUPPLY_OFF
+    power += [(fall, 1), (fall + timing.SUPPLY_RAMP, 0), (back, 0), (back + timing.SUPPLY_RAMP, 1)]
+    second = back + timing.SUPPLY_RAMP + wait
+    rst += [(down, 1), (down + edge, 0), (second, 0), (second + edge, 1)]
+    return power, rst, timing.ready_edge(second)
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{time:.6g} {level * vdd:.4g}" for time, level in points) + ")"
+
+
+def sources(vdd, supply="steady", wait=timing.SUPPLY_WAIT):
+    edge = timing.EDGE
+    power, rst, _ = supply_plan(supply, wait)
     lines = [
         f"vclk clk_src 0 pulse(0 {vdd} {timing.FIRST_EDGE:.4g} {edge:.4g} {edge:.4g} "
         f"{timing.PERIOD / 2 - edge:.4g} {timing.PERIOD:.4g})",
         "rclk clk_src clk 200",
-        f"vrst rst_src 0 pwl(0 {vdd} {timing.RST_FALL:.4g} {vdd} {timing.RST_FALL + edge:.4g} 0 "
-        f"{timing.RST_RELEASE:.4g} 0 {timing.RST_RELEASE + edge:.4g} {vdd})",
+        f"vrst rst_src 0 {pwl(rst, vdd)}",
         "rrst rst_src rst_n 1k",
-        f"vsupply vdd_src 0 {vdd}",
+        f"vsupply vdd_src 0 {vdd if power is None else pwl(power, vdd)}",
         "rsupply vdd_src vdd 0.5",
         "cdecouple vdd 0 1n",
         f"vreset_src vreset_src 0 {timing.VRESET}",
@@ -74,9 +110,13 @@ def sources(vdd):
         f"vthsrc vth_src 0 dc {timing.vth():.6f}",
         "rth vth_src vth 1k",
         "cth vth 0 10p",
-        "ibias vdd ibias 10u",
-        "rbias vdd ibias 5meg",
     ]
+    if power is None:
+        lines += ["ibias vdd ibias 10u", "rbias vdd ibias 5meg"]
+    else:
+        # the bias current's own supply stays on while the neuron's is off
+        lines += [f"vbias_supply bias_supply 0 {vdd}", "ibias bias_supply ibias 10u",
+                  "rbias bias_supply ibias 5meg"]
     # Each spike is a DC source that the deck switches between stops, behind an
     # RC that gives it a 0.5 ns edge.
     for i, weight in enumerate(WEIGHTS):
@@ -97,8 +137,19 @@ def sources(vdd):
     return lines
 
 
-def control(vdd):
-    first = timing.ready_edge()
+def first_code(vdd, at):
+    if at is None:
+        return ""
+    lines = [f"meas tran trim_first{b} find v(xn.trim{b}) at={at:.6g}" for b in range(6)]
+    lines.append("let code_first = 0")
+    lines += [f"if trim_first{b} > {vdd / 2}\n  let code_first = code_first + {2 ** b}\nend" for b in range(6)]
+    lines.append('echo "code_first = $&code_first"')
+    return "\n".join(lines) + "\n"
+
+
+def control(vdd, first, first_code_at=None):
+    """The search's reading, and the bisection of vth from edge first on. With
+    first_code_at, the code held at that time is printed too (code_first)."""
     theta = timing.THETA
     lsb = timing.LSB
     start = timing.edge(first) + timing.INPUT_DELAY
@@ -157,7 +208,7 @@ echo "offset_mv = $&offset"
 echo "code = $&code"
 echo "cycles = $&cycles"
 echo "fires_scored = $&fires"
-.endc
+{first_code(vdd, first_code_at)}.endc
 .end
 """
 
@@ -170,20 +221,29 @@ def main():
     if not (header and netlist and folder and vdd):
         sys.exit("trim_bench: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
     vdd = float(vdd)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--supply", choices=("steady", "ramp", "return"), default="steady")
+    parser.add_argument("--wait", type=float, default=timing.SUPPLY_WAIT,
+                        help="seconds from the supply reaching its level to rst_n's release")
+    args = parser.parse_args()
+    _, rst, first = supply_plan(args.supply, args.wait)
+    # the first search's code, read as rst_n falls before the power-down
+    first_code_at = rst[3][0] if args.supply == "return" else None
 
     body = flatten(ROOT / "spice" / "neuron.spice", cell_files())
     body = [line.replace("$ROOT", str(ROOT)) for line in body]
     deck = ["* trim bench, one mismatch sample", f".include {header}", f".include {netlist}"]
-    deck += body + sources(vdd)
-    deck.append(control(vdd))
+    deck += body + sources(vdd, args.supply, args.wait)
+    deck.append(control(vdd, first, first_code_at))
     path = Path(folder) / "trim.sp"
     path.write_text("\n".join(deck))
 
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (Path(folder) / "trim.log").write_text(result.stdout + result.stderr)
-    figures = re.findall(r"^(threshold_error_lsb|offset_mv|code|cycles|fires_scored) = (\S+)$",
-                         result.stdout, re.MULTILINE)
-    if result.returncode != 0 or len(figures) != 5 or re.search(r"^Error", result.stdout, re.MULTILINE):
+    names = ["threshold_error_lsb", "offset_mv", "code", "cycles", "fires_scored"]
+    names += ["code_first"] * (first_code_at is not None)
+    figures = re.findall(rf"^({'|'.join(names)}) = (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or len(figures) != len(names) or re.search(r"^Error", result.stdout, re.MULTILINE):
         sys.stdout.write(result.stdout[-3000:])
         sys.exit(f"trim_bench: ngspice failed (exit {result.returncode}); see trim.log")
     for name, value in figures:

@@ -131,6 +131,17 @@ capacitor in the schematic and in the drawn array (packet_bit_error), a
 trial judged one cycle early in the controller (logic_bench), and one of Cc's
 two plates drawn upside down (lvs).
 
+The start-up rows threshold_error_power_up and threshold_error_return, and
+the fault rst_n_released_early, came after that run. They ramp the supply from
+0 V in 20 ns (the second also takes it down for 400 ns and back) and release
+rst_n 1 us after it is up, the shortest wait that the datasheet gives.
+`signoff sim` of their benches, with both drawn cells extracted, gives a
+threshold error of -0.19 to +0.19 LSB at ss_cold and -0.56 to +0.31 LSB at
+ff_hot over 20 mismatch samples at power-up, and +0.19 LSB on the nominal
+part at both corners after the return; the rows hold the nominal part. Released 130 ns after the supply, the nominal part at ss_cold
+searches to code 32 against 29 and fires 1.69 LSB early, which is what the
+fault plants (doc/design_notes.rst, section Controller and model).
+
 Two stretch rows are missed, and Magic's MIM extraction stands as a tool
 limitation. signoff/pending, which CI prints at the end of every run, lists
 them with the figures of this run:
