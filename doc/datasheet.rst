@@ -277,7 +277,8 @@ search begun sooner judges its first trials on that recovery. rst_n must
 therefore be held low until the supply is at its level and released no sooner
 than 1 us after that. The first trial is then compared at least 1.4 us after
 the supply is up, when the reset level is within about 1 mV (half a trim step)
-of its settled value at ss_cold. With the supply ramped from 0 V in 20 ns and
+of its settled value at ss_cold (scratch deck of the analog part held in reset
+after the ramp, in the design note named below). With the supply ramped from 0 V in 20 ns and
 rst_n released 1 us later, the threshold error is -0.19 to +0.19 LSB at
 ss_cold and -0.56 to +0.31 LSB at ff_hot over 20 mismatch samples, and
 +0.19 LSB on the nominal part at both corners after a 400 ns power-down and

@@ -25,6 +25,7 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 from rioneuron import timing
 
@@ -63,20 +64,28 @@ def flatten(path, skip, seen=None):
     return lines
 
 
+class Plan(NamedTuple):
+    """The supply's and rst_n's corners (time, level as a fraction of vdd; power is
+    None for a steady supply), the edge at which ready rises for the search that the
+    threshold is read after, and the time rst_n falls before a power-down."""
+    power: list
+    rst: list
+    first: int
+    down: float = None
+
+
 def supply_plan(supply, wait):
-    """The supply's and rst_n's corners (time, level as a fraction of vdd), and the
-    edge at which ready rises for the search that the threshold is read after."""
     edge = timing.EDGE
     if supply == "steady":
         rst = [(0, 1), (timing.RST_FALL, 1), (timing.RST_FALL + edge, 0),
                (timing.RST_RELEASE, 0), (timing.RST_RELEASE + edge, 1)]
-        return None, rst, timing.ready_edge()
+        return Plan(None, rst, timing.ready_edge())
     up = timing.SUPPLY_START + timing.SUPPLY_RAMP
     release = up + wait
     power = [(0, 0), (timing.SUPPLY_START, 0), (up, 1)]
     rst = [(0, 0), (release, 0), (release + edge, 1)]
     if supply == "ramp":
-        return power, rst, timing.ready_edge(release)
+        return Plan(power, rst, timing.ready_edge(release))
     # rst_n falls half a cycle after the first search's ready, and the supply
     # follows 20 ns later
     down = timing.edge(timing.ready_edge(release)) + timing.PERIOD / 2
@@ -85,7 +94,7 @@ def supply_plan(supply, wait):
     power += [(fall, 1), (fall + timing.SUPPLY_RAMP, 0), (back, 0), (back + timing.SUPPLY_RAMP, 1)]
     second = back + timing.SUPPLY_RAMP + wait
     rst += [(down, 1), (down + edge, 0), (second, 0), (second + edge, 1)]
-    return power, rst, timing.ready_edge(second)
+    return Plan(power, rst, timing.ready_edge(second), down)
 
 
 def pwl(points, vdd):
@@ -94,7 +103,7 @@ def pwl(points, vdd):
 
 def sources(vdd, supply="steady", wait=timing.SUPPLY_WAIT):
     edge = timing.EDGE
-    power, rst, _ = supply_plan(supply, wait)
+    power, rst, _, _ = supply_plan(supply, wait)
     lines = [
         f"vclk clk_src 0 pulse(0 {vdd} {timing.FIRST_EDGE:.4g} {edge:.4g} {edge:.4g} "
         f"{timing.PERIOD / 2 - edge:.4g} {timing.PERIOD:.4g})",
@@ -226,9 +235,8 @@ def main():
     parser.add_argument("--wait", type=float, default=timing.SUPPLY_WAIT,
                         help="seconds from the supply reaching its level to rst_n's release")
     args = parser.parse_args()
-    _, rst, first = supply_plan(args.supply, args.wait)
-    # the first search's code, read as rst_n falls before the power-down
-    first_code_at = rst[3][0] if args.supply == "return" else None
+    plan = supply_plan(args.supply, args.wait)
+    first, first_code_at = plan.first, plan.down   # the first search's code, read as rst_n falls
 
     body = flatten(ROOT / "spice" / "neuron.spice", cell_files())
     body = [line.replace("$ROOT", str(ROOT)) for line in body]

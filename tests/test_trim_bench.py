@@ -28,7 +28,8 @@ def test_search_fits_the_cycle_budget():
 
 
 def test_power_up_releases_rst_n_the_wait_after_the_supply():
-    power, rst, first = trim_bench.supply_plan("ramp", timing.SUPPLY_WAIT)
+    power, rst, first, down = trim_bench.supply_plan("ramp", timing.SUPPLY_WAIT)
+    assert down is None
     up = timing.SUPPLY_START + timing.SUPPLY_RAMP
     assert power[0] == (0, 0) and power[-1] == (up, 1)
     assert rst[0] == (0, 0) and rst[1][0] == pytest.approx(up + timing.SUPPLY_WAIT)
@@ -38,20 +39,20 @@ def test_power_up_releases_rst_n_the_wait_after_the_supply():
 
 
 def test_power_down_and_return_holds_rst_n_low_while_the_supply_is_off():
-    power, rst, first = trim_bench.supply_plan("return", timing.SUPPLY_WAIT)
+    power, rst, first, down = trim_bench.supply_plan("return", timing.SUPPLY_WAIT)
     fall, off, back, up = [time for time, _ in power[-4:]]
     assert off - fall == pytest.approx(timing.SUPPLY_RAMP) and up - back == pytest.approx(timing.SUPPLY_RAMP)
     assert back - off == pytest.approx(timing.SUPPLY_OFF)
     low, release = rst[4][0], rst[5][0]
-    assert rst[4][1] == 0 and low < fall
+    assert rst[4][1] == 0 and low < fall and rst[3][0] == down
     assert release == pytest.approx(up + timing.SUPPLY_WAIT)
     # the first search ends before rst_n falls again
-    assert timing.edge(trim_bench.supply_plan("ramp", timing.SUPPLY_WAIT)[2]) < low
+    assert timing.edge(trim_bench.supply_plan("ramp", timing.SUPPLY_WAIT).first) < low
     assert first == timing.ready_edge(release)
 
 
 def test_steady_supply_keeps_the_benches_timing():
-    power, rst, first = trim_bench.supply_plan("steady", timing.SUPPLY_WAIT)
+    power, rst, first, _ = trim_bench.supply_plan("steady", timing.SUPPLY_WAIT)
     assert power is None and first == timing.ready_edge()
     assert rst[-1] == (timing.RST_RELEASE + timing.EDGE, 1)
 
